@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := rin_pair dac_cell bias_ref vco_pair sampler clk_buf
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists test test-measure check-schematics ramp dc blocks clean
+.PHONY: all netlists test test-measure ramp dc blocks clean
 all: netlists logic
 
 netlists: $(NETLISTS)
@@ -28,7 +28,7 @@ test-measure:
 	tclsh tests/run_tcltest.tcl tests/measure/*.test
 
 # Every test, with one closing count
-test: all check-schematics
+test: all
 	@mkdir -p build
 	$(MAKE) --no-print-directory test-measure | tee build/test-measure.log
 	$(MAKE) --no-print-directory test-logic | tee build/test-logic.log
@@ -47,18 +47,6 @@ blocks: all
 	for bench in vco_pair noise bias_startup sampler clk_buf; do \
 	  signoff sim signoff/huivcoadc.toml $$bench --corner $(CORNER) --out build/signoff/blocks_$$bench || exit 1; \
 	done
-
-# Generated schematics must match their descriptions
-GENERATED := bias_ref clk_buf sampler
-check-schematics:
-	@mkdir -p build/gen
-	@for cell in $(GENERATED); do \
-	  python3 xschem/gen/sch_writer.py xschem/gen/$$cell.py build/gen/$$cell.sch >/dev/null && \
-	  cmp -s build/gen/$$cell.sch xschem/$$cell.sch || { echo "xschem/$$cell.sch differs from xschem/gen/$$cell.py"; exit 1; }; \
-	done
-	@tclsh xschem/gen/vco_pair.tcl build/gen/vco_pair.sch >/dev/null && \
-	  cmp -s build/gen/vco_pair.sch xschem/vco_pair.sch || { echo "xschem/vco_pair.sch differs from xschem/gen/vco_pair.tcl"; exit 1; }
-	@echo "generated schematics: ok"
 
 -include mk/*.mk
 

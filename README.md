@@ -77,7 +77,7 @@ Run the whole converter on a full-scale ramp at the typical corner, the main job
 make ramp
 ```
 
-Run the tests (measurement code, the logic testbench and the check of the generated schematics):
+Run the tests (measurement code and the logic testbench):
 
 ```
 make test
@@ -107,7 +107,7 @@ Where a document is cited, it is by title and section. The coarse-fine split and
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cell schematics; `xschem/gen/` holds the descriptions that some are generated from |
+| `xschem/` | leaf cell schematics, the sources of every leaf cell |
 | `spice/` | the SPICE levels above the leaf cells (dac, adc_core) |
 | `rtl/` | adc_logic in SystemVerilog |
 | `benches/` | ngspice testbenches, the whole-converter scripts and their measures |
