@@ -515,6 +515,7 @@ module adc_logic_tb;
   task automatic loop_cases(input real gain);
     integer event_sample;
     integer ovr_seen;
+    integer wrong_side;
     real levels [0:7];
 
     closed_loop = 1;
@@ -558,11 +559,21 @@ module adc_logic_tb;
                            over > 0 ? "+" : "-", levels[k]));
       input_term = over;
       event_sample = rise_index + 1;
-      run_samples(40);
+      run_samples(120);
       ovr_seen = 0;
       for (int n = event_sample; n <= rise_index; n++)
         ovr_seen += ovr_record[n];
       check(ovr_seen > 0, $sformatf("%s: over-range flag never set", case_name));
+
+      // Hold at full scale of the input's sign for the whole over-range
+      // stretch, up to the last sample already recorded at its falling edge. A
+      // wrapped phase difference would swing the code across zero.
+      wrong_side = 0;
+      for (int n = event_sample + 4; n < rise_index; n++)
+        if ((over > 0 && code_record[n] < 96) || (over < 0 && code_record[n] > -96))
+          wrong_side++;
+      check(wrong_side == 0, $sformatf("%s: %0d held samples below full scale or of the wrong sign",
+                                       case_name, wrong_side));
       input_term = levels[k];
       event_sample = rise_index + 1;
       run_samples(90);
