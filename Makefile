@@ -37,10 +37,10 @@ test: all
 # Whole converter; CORNER=ss_1p08V_m40C picks another corner for dc and blocks
 CORNER ?= tt_1p20V_27C
 ramp: all
-	signoff sim benches/whole.toml top_ramp --corner tt_1p20V_27C
+	signoff sim signoff/huivcoadc.toml top_ramp --corner tt_1p20V_27C
 
 dc: all
-	signoff sim benches/whole.toml top_dc --corner $(CORNER)
+	signoff sim signoff/huivcoadc.toml top_dc --corner $(CORNER)
 
 # Block testbenches at one corner
 blocks: all

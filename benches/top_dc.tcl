@@ -8,7 +8,7 @@ set corner [top::corner]
 set work $::env(SIGNOFF_DIR)
 set settle 16
 set record 32
-set stop [expr {$top::reset_release + ($settle + $record + 1) * $top::period}]
+set stop [expr {[top::released_fall [expr {$settle + $record - 1}]] + 0.1 * $top::period}]
 set full_scale 0.4
 set nominal_span 192.0
 set levels {m400 -0.4 m200 -0.2 0 0.0 p200 0.2 p400 0.4}
@@ -17,7 +17,7 @@ set levels {m400 -0.4 m200 -0.2 0 0.0 p200 0.2 p400 0.4}
 set jobs {}
 foreach {name level} $levels {
     set folder [file join $work level_$name]
-    lappend jobs $name $folder [list top::deck $corner $root "DC level $level V" [list 0 $level] $stop]
+    lappend jobs $name $folder [top::deck $corner $root "DC level $level V" [list 0 $level] $stop]
 }
 set outcome [top::run_all $jobs]
 
@@ -26,8 +26,8 @@ set failed 0
 set results [dict create]
 foreach {name level} $levels {
     set folder [file join $work level_$name]
-    lassign [dict get $outcome $name] status seconds setting
-    puts "level $name: $status, [format %.0f $seconds] s analysis time, setting $setting"
+    lassign [dict get $outcome $name] status seconds
+    puts "level $name: $status, [format %.0f $seconds] s analysis time"
     if {$status ne "ok"} {
         incr failed
         continue
@@ -77,7 +77,6 @@ foreach {name level} $levels {
         dict set results $name residue [expr {abs([measure::mean [lrange $codes 0 15]] - [measure::mean [lrange $codes 16 31]])}]
         dict set results $name tap_mismatch $mismatch
         dict set results $name seconds $seconds
-        dict set results $name setting $setting
         dict set results $name ctrl_p_mean [measure::time_average $times [dict get $waves ctrl_p] $t1 $t2]
         dict set results $name ctrl_n_mean [measure::time_average $times [dict get $waves ctrl_n] $t1 $t2]
         dict set results $name waves $waves
@@ -109,7 +108,6 @@ foreach name {m400 p400} {
 foreach {name level} $levels {
     puts "mean_code_$name = [format %.3f [dict get $results $name mean_code]]"
     puts "cpu_s_$name = [format %.1f [dict get $results $name seconds]]"
-    puts "setting_$name = [dict get $results $name setting]"
 }
 set residues [lmap {name level} $levels {dict get $results $name residue}]
 set mismatches [lmap {name level} $levels {dict get $results $name tap_mismatch}]

@@ -8,31 +8,56 @@ set corner [top::corner]
 set work $::env(SIGNOFF_DIR)
 set settle 16
 set record 128
+set segments 4
 set block 16
 set full_scale 0.4
+set length [expr {$record / $segments}]
 
-# Ramp from -FS to +FS over 128 samples
-# The ramp starts half a sample before the first recorded edge because the
-# code of a falling edge belongs to the phase sampled half a period earlier.
-set first_edge [expr {$top::reset_release + ($settle + 1) * $top::period}]
-set start [expr {$first_edge - 0.5 * $top::period}]
-set end [expr {$start + $record * $top::period}]
-set stop [expr {$top::reset_release + ($settle + $record + 1) * $top::period}]
-set input [list 0 -$full_scale $start -$full_scale $end $full_scale]
+# Split the ramp into segments run side by side
+# Segment k records samples 32k to 32k+31 of one -FS to +FS ramp of 128
+# samples. Its input follows that same ramp from the start of the run, held
+# at -FS below it, so the loop already tracks the slope when recording
+# begins. The ramp is placed half a sample before the recorded edges because
+# the code of a falling edge belongs to the phase sampled half a period
+# earlier.
+set first_edge [top::released_fall $settle]
+set stop [expr {[top::released_fall [expr {$settle + $length - 1}]] + 0.1 * $top::period}]
+set slope [expr {2.0 * $full_scale / ($record * $top::period)}]
+set jobs {}
+for {set k 0} {$k < $segments} {incr k} {
+    set ramp_start [expr {$first_edge - 0.5 * $top::period - $k * $length * $top::period}]
+    if {$ramp_start > 0} {
+        set input [list 0 -$full_scale $ramp_start -$full_scale]
+    } else {
+        set input [list 0 [expr {-$full_scale - $slope * $ramp_start}]]
+    }
+    lappend input $stop [expr {-$full_scale + $slope * ($stop - $ramp_start)}]
+    set folder [file join $work segment_$k]
+    lappend jobs $k $folder [top::deck $corner $root "ramp segment $k" $input $stop]
+}
+set outcome [top::run_all $jobs]
 
-set folder [file join $work ramp]
-puts "starting the ramp run in $folder"
-set outcome [top::run_all [list ramp $folder [list top::deck $corner $root "full-scale ramp" $input $stop]]]
-lassign [dict get $outcome ramp] status seconds setting
-puts "ramp: $status, [format %.0f $seconds] s analysis time, setting $setting"
-if {$status ne "ok"} {exit 1}
+# Join the recorded codes of the segments in ramp order
+set codes {}
+set failed 0
+for {set k 0} {$k < $segments} {incr k} {
+    lassign [dict get $outcome $k] status seconds
+    puts "segment $k: $status, [format %.0f $seconds] s analysis time"
+    if {$status ne "ok"} {
+        incr failed
+        continue
+    }
+    set samples [measure::read_trace [file join $work segment_$k logic_trace.txt]]
+    lappend codes {*}[measure::recorded_codes $samples $settle $length]
+    puts "cpu_s_segment_$k = [format %.1f $seconds]"
+}
+if {$failed} {
+    puts "$failed of $segments segments failed"
+    exit 1
+}
 
 # Compare 16-sample means with their best straight line
-set samples [measure::read_trace [file join $folder logic_trace.txt]]
-set codes [measure::recorded_codes $samples $settle $record]
 set means [measure::block_means $codes $block]
 puts "block means: [lmap mean $means {format %.2f $mean}]"
 puts "inl_lsb = [format %.3f [measure::line_residual $means]]"
 puts "span_lsb = [format %.2f [expr {[lindex $means end] - [lindex $means 0]}]]"
-puts "cpu_s = [format %.1f $seconds]"
-puts "setting = $setting"

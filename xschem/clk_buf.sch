@@ -52,3 +52,13 @@ C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 20 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 40 0 0 {name=p3 lab=clk_in}
 C {devices/opin.sym} -300 60 0 0 {name=p4 lab=clk}
+T {Estimated wire loads, removed once the cell is drawn and extracted: 0.1 fF per um of route, each stage net taken as 20 um (half the perimeter of a 10 um x 10 um cell with multi-finger gates)} -60 810 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 890 0 0 {name=CW1 m=1 value=2f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 0 860 0 0 {name=l33 lab=stage1}
+C {devices/lab_pin.sym} 0 920 0 0 {name=l34 lab=vss}
+C {devices/capa.sym} 160 890 0 0 {name=CW2 m=1 value=2f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 160 860 0 0 {name=l35 lab=stage2}
+C {devices/lab_pin.sym} 160 920 0 0 {name=l36 lab=vss}
+C {devices/capa.sym} 320 890 0 0 {name=CW3 m=1 value=2f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 320 860 0 0 {name=l37 lab=stage3}
+C {devices/lab_pin.sym} 320 920 0 0 {name=l38 lab=vss}

@@ -148,3 +148,28 @@ C {devices/ipin.sym} -300 40 0 0 {name=p3 lab=clk}
 C {devices/ipin.sym} -300 60 0 0 {name=p4 lab=inp}
 C {devices/ipin.sym} -300 80 0 0 {name=p5 lab=inn}
 C {devices/opin.sym} -300 100 0 0 {name=p6 lab=q}
+T {Estimated wire loads, removed once the cell is drawn and extracted: 0.1 fF per um of route, each internal net taken as 10 um (half the perimeter of a 12 um x 8 um cell)} -60 1470 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1550 0 0 {name=CW1 m=1 value=1f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 0 1520 0 0 {name=l101 lab=tail}
+C {devices/lab_pin.sym} 0 1580 0 0 {name=l102 lab=vss}
+C {devices/capa.sym} 160 1550 0 0 {name=CW2 m=1 value=1f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 160 1520 0 0 {name=l103 lab=xp}
+C {devices/lab_pin.sym} 160 1580 0 0 {name=l104 lab=vss}
+C {devices/capa.sym} 320 1550 0 0 {name=CW3 m=1 value=1f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 320 1520 0 0 {name=l105 lab=xn}
+C {devices/lab_pin.sym} 320 1580 0 0 {name=l106 lab=vss}
+C {devices/capa.sym} 480 1550 0 0 {name=CW4 m=1 value=1f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 480 1520 0 0 {name=l107 lab=outp}
+C {devices/lab_pin.sym} 480 1580 0 0 {name=l108 lab=vss}
+C {devices/capa.sym} 640 1550 0 0 {name=CW5 m=1 value=1f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 640 1520 0 0 {name=l109 lab=outn}
+C {devices/lab_pin.sym} 640 1580 0 0 {name=l110 lab=vss}
+C {devices/capa.sym} 800 1550 0 0 {name=CW6 m=1 value=1f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 800 1520 0 0 {name=l111 lab=setp}
+C {devices/lab_pin.sym} 800 1580 0 0 {name=l112 lab=vss}
+C {devices/capa.sym} 960 1550 0 0 {name=CW7 m=1 value=1f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 960 1520 0 0 {name=l113 lab=setn}
+C {devices/lab_pin.sym} 960 1580 0 0 {name=l114 lab=vss}
+C {devices/capa.sym} 1120 1550 0 0 {name=CW8 m=1 value=1f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1120 1520 0 0 {name=l115 lab=qb}
+C {devices/lab_pin.sym} 1120 1580 0 0 {name=l116 lab=vss}

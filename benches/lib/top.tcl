@@ -2,21 +2,17 @@
 
 namespace eval top {
     variable period 500e-9
-    variable reset_release 4e-6
     variable ramp_time 1e-6
+    variable clock_start 1.5e-6
+    variable reset_release 2.1e-6
+    variable clock_edge 1e-9
+    variable edge_points 10
 
-    # Integration settings, tried in this order when a run stops with
-    # "Timestep too small". xtrtol keeps the truncation error factor at 7,
-    # because ngspice otherwise cuts it to 1 for XSPICE devices, and chgtol
-    # resolves the sub-femtocoulomb charges of the small sampler and clock
-    # buffer nodes; without both the time step collapsed at clock edges.
-    variable settings {
-        "reltol=5e-3 klu rshunt=1e10 xtrtol=7 chgtol=1e-16"
-        "reltol=5e-3 klu rshunt=1e10 xtrtol=7 chgtol=1e-16 maxord=1"
-        "reltol=2e-3 klu rshunt=1e10 xtrtol=7 chgtol=1e-16"
-    }
-    variable clock_start 2e-6
-    variable runs
+    # Integration settings of every whole-converter run
+    # xtrtol keeps the truncation error factor at 7, because ngspice cuts it
+    # to 1 for XSPICE devices, and chgtol resolves the sub-femtocoulomb
+    # charges of the small sampler and clock buffer nodes.
+    variable options "reltol=5e-3 klu xtrtol=7 chgtol=1e-16"
 }
 
 # Read the corner from the environment
@@ -54,17 +50,61 @@ proc top::select_nodes {} {
     return [lrange [logic_outputs] 0 29]
 }
 
+# Clock pin waveform from the clock start on
+# Each edge is written as edge_points straight segments. Every corner is a
+# breakpoint, so the time step stays a fraction of the edge while the clock
+# buffer and the 22 samplers switch. A single 1 ns ramp let the step grow to
+# 270 ps across that switching, where Newton can fail, and a failed Newton
+# iteration is fatal with the kit's OSDI devices (see the note on
+# whole-converter runs stopping on their time step).
+proc top::clock_points {vdd stop} {
+    variable clock_start
+    variable clock_edge
+    variable edge_points
+    variable period
+    set points [list 0 0]
+    for {set rise [expr {$clock_start + $period / 2.0}]} {$rise < $stop} {set rise [expr {$rise + $period}]} {
+        foreach {edge from to} [list $rise 0.0 $vdd [expr {$rise + $period / 2.0}] $vdd 0.0] {
+            for {set k 0} {$k <= $edge_points} {incr k} {
+                set fraction [expr {double($k) / $edge_points}]
+                lappend points [format %.6g [expr {$edge + $fraction * $clock_edge}]] \
+                    [format %.6g [expr {$from + $fraction * ($to - $from)}]]
+            }
+        }
+    }
+    return $points
+}
+
+# Time of a falling clock edge counted from reset release
+# Reset is released between clock edges, so the first falling edge after it
+# is the first one whose trace line reads reset high.
+proc top::released_fall {index} {
+    variable clock_start
+    variable reset_release
+    variable period
+    set fall [expr {$clock_start + $period}]
+    while {$fall <= $reset_release} {set fall [expr {$fall + $period}]}
+    return [expr {$fall + $index * $period}]
+}
+
+# Write a long PWL source as continuation lines
+proc top::pwl_lines {name plus minus points} {
+    set lines [list "$name $plus $minus pwl("]
+    foreach {time value} $points {
+        lappend lines "+ $time $value"
+    }
+    lappend lines "+ )"
+    return $lines
+}
+
 # Write the deck of one whole-converter run
 # input is a PWL list of time and differential input voltage pairs.
-proc top::deck {corner root label input stop {setting 0}} {
-    variable clock_start
-    variable settings
-    variable period
+proc top::deck {corner root label input stop} {
+    variable options
     variable reset_release
     variable ramp_time
     set vdd [dict get $corner vdd]
     set vcm [dict get $corner vcm]
-    set half [expr {$period / 2.0}]
 
     set positive {}
     set negative {}
@@ -101,11 +141,11 @@ proc top::deck {corner root label input stop {setting 0}} {
     lappend lines "rinn inn_source inn 100" ""
 
     lappend lines "* Clock pin behind 1 kohm, 1 ns edges, rising at T/2"
-    lappend lines "* The clock starts once the supply and the bias are up, so that no sampler"
-    lappend lines "* regenerates at a low supply, where the runs failed to converge."
-    lappend lines "vclock clk_source 0 pulse(0 $vdd [expr {$clock_start + $half}] 1n 1n [expr {$half - 1e-9}] $period)"
+    lappend lines "* The clock starts once the supply is up, so that no sampler regenerates"
+    lappend lines "* at a low supply."
+    lappend lines {*}[pwl_lines vclock clk_source 0 [clock_points $vdd $stop]]
     lappend lines "rclock clk_source clk_in 1k"
-    lappend lines "* Reset held until the bias has settled"
+    lappend lines "* Reset held until the bias has settled, released between clock edges"
     lappend lines "vreset rst_n 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 1e-9}] $vdd)" ""
 
     lappend lines "xcore vdd 0 vref inp inn clk_in $core_ports adc_core" ""
@@ -125,11 +165,9 @@ proc top::deck {corner root label input stop {setting 0}} {
     lappend lines "* Loose tolerance for the whole converter"
     lappend lines "* A reltol of 5e-3 makes the run about four times faster than 1e-3. The"
     lappend lines "* loop turns an error in the simulated ring frequency into an input offset,"
-    lappend lines "* estimated at well under 0.1 LSB, and the sampler resolves 1 mV, about"
-    lappend lines "* 15 ps of ring edge against 11 ns a phase state."
-    lappend lines "* The 10 Gohm shunt on every node helps the samplers converge at this"
-    lappend lines "* tolerance, and loads a 100 fF ring node with a 1 ms time constant."
-    lappend lines ".option [lindex $settings $setting]"
+    lappend lines "* and the sampler resolves 1 mV, about 15 ps of ring edge against 11 ns a"
+    lappend lines "* phase state."
+    lappend lines ".option $options"
     lappend lines ""
     lappend lines ".save v(xcore.ctrl_p) v(xcore.ctrl_n) i(vsupply) v(tap_p) v(tap_n) v(clk) i(vreference)"
     lappend lines ".control"
@@ -160,73 +198,36 @@ proc top::start {folder deck} {
     exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1; echo \$? > exit_status.part && mv exit_status.part exit_status" < /dev/null &
 }
 
-# Run a set of decks side by side, retrying a run that stops on its time step
-# Each entry of jobs is a name, a folder and a command prefix that takes the
-# setting index and returns the deck. The result per name is a list of
-# status, analysis seconds of every attempt and the setting that finished.
-# The runs are polled through a file that each writes when it exits, because
-# closing a pipe channel waits for its process.
+# Run a set of decks side by side
+# Each entry of jobs is a name, a folder and a deck. The result per name is
+# a list of status and analysis seconds. The runs are polled through a file
+# that each writes when it exits, because closing a pipe channel waits for
+# its process.
 proc top::run_all {jobs {poll_ms 2000}} {
-    variable runs
-    array unset runs
     set running {}
-    foreach {name folder maker} $jobs {
-        launch $name $folder $maker 0
-        lappend running $name $folder $maker
+    foreach {name folder deck} $jobs {
+        puts "$name: starting in $folder"
+        flush stdout
+        start $folder $deck
+        lappend running $name $folder
     }
+    set results [dict create]
     while {[llength $running] > 0} {
         after $poll_ms
         set still {}
-        foreach {name folder maker} $running {
+        foreach {name folder} $running {
             if {![file exists [file join $folder exit_status]]} {
-                lappend still $name $folder $maker
+                lappend still $name $folder
                 continue
             }
-            if {[collect $name $folder $maker]} {
-                lappend still $name $folder $maker
-            }
+            lassign [finish $folder] status seconds
+            puts "$name: $status, [format %.0f $seconds] s analysis time"
+            flush stdout
+            dict set results $name [list $status $seconds]
         }
         set running $still
     }
-    set results [dict create]
-    foreach {name folder maker} $jobs {
-        dict set results $name $runs(result,$name)
-    }
     return $results
-}
-
-proc top::get_spent {name} {
-    variable runs
-    if {[info exists runs(spent,$name)]} {return $runs(spent,$name)}
-    return 0.0
-}
-
-proc top::launch {name folder maker setting} {
-    variable runs
-    puts "$name: starting with setting $setting"
-    flush stdout
-    set runs(setting,$name) $setting
-    start $folder [{*}$maker $setting]
-}
-
-# Judge a finished run; return 1 if it was started again
-proc top::collect {name folder maker} {
-    variable runs
-    variable settings
-    set setting $runs(setting,$name)
-    lassign [finish $folder] status seconds
-    puts "$name: setting $setting: $status, [format %.0f $seconds] s analysis time"
-    flush stdout
-    if {$seconds > 0} {
-        set runs(spent,$name) [expr {[get_spent $name] + $seconds}]
-    }
-    if {[string match "*imestep too small*" $status] && $setting + 1 < [llength $settings]} {
-        file rename -force [file join $folder run.log] [file join $folder run.$setting.log]
-        launch $name $folder $maker [expr {$setting + 1}]
-        return 1
-    }
-    set runs(result,$name) [list $status [get_spent $name] $setting]
-    return 0
 }
 
 # Check the log of a finished run

@@ -4,65 +4,72 @@ Whole-converter runs stopping on their time step
 What failed
 -----------
 
-Whole-converter runs stop with ``Timestep too small`` at some clock edges,
-and at the slow corner also during the supply ramp. The first runs of the
-five DC levels at the typical corner, with reltol at 5e-3 and a 10 GOhm shunt
-on every node, ran to the end. Later runs with a 100 pA current tolerance
-(``abstol=1e-10``) stopped at clock edges in most levels of every corner,
-some within 2 us and others between 5 and 23 us. A typical-corner ramp with
-the shunt alone stopped at 53.75 us. At the slow corner, levels stopped near
-0.81 us, during the supply ramp, where the samplers regenerate slowly at a
-supply of 0.88 V.
+Whole-converter runs stopped with ``Timestep too small`` 300 to 640 ps
+after an edge of the clock pin, at every corner and with every option set
+that was tried (KLU or sparse, reltol from 1e-4 to 5e-3, Gear, trapezoidal
+and backward Euler, other d_cosim delays, node shunts). Each change moved
+the stop by microseconds and none removed it, so the benches were kept out
+of the sign-off run for a while and a failed level was run again with other
+settings.
 
-Cause
------
+How it was found
+----------------
 
-ngspice cuts the truncation error factor (trtol) from 7 to 1 when a deck
-holds XSPICE devices, and the logic bridges and the co-simulated logic are
-such devices. With the factor at 1 and reltol at 5e-3, the time step
-collapsed at the start of a clock edge, 57 to 60 ps after the clock pin began
-to move. A run of the typical-corner ramp that stopped at the first clock
-edge (2.25 us) ran on with ``xtrtol=7``, which keeps the factor at 7.
+The shortest deck that stops is the -0.4 V level without XSPICE devices:
+the logic, its bridges and d_cosim removed and the DAC selects held by
+sources at c = -6 (13 elements high on the P side, 2 on the N side). It
+stopped at 2.25059 us, the first buffered clock edge, after 18 CPU seconds,
+with KLU and with the sparse solver alike, with "trouble with node vdd".
 
-With ``xtrtol=7`` alone the runs still stopped at later clock edges. The
-default charge tolerance (chgtol, 1e-14 C) is larger than the whole charge
-of the small internal nodes of the samplers and the clock buffer, so their
-truncation error goes unchecked. With ``chgtol=1e-16`` four cases that had
-stopped (typical-corner ramp at 3.25 us, typical +0.4 V level at 5.25 us,
-slow-corner 0 V level at 2.25 us and -0.4 V level at 3.75 us) ran past the
-point where they had stopped, at about the same CPU time. Dropping the
-10 GOhm shunt instead passed two of them and failed the others. The full
-runs with both tolerances still stopped at later clock edges: all five
-typical-corner levels with Gear (between 3.75 and 12.25 us) and two of them
-again with backward Euler (14.75 and 20.75 us), one slow-corner level with
-both, and the ramp (3.75 us). All five fast-corner levels and four
-slow-corner levels ran to the end with Gear. The cause is therefore still
-open.
+- With ``set ngdebug`` ngspice reports ``non-convergence, node vdd is nan``
+  at every attempt down to a step of 2.5e-21 s. The whole solution is NaN,
+  and vdd is named only because it is the first node of the matrix.
+- Run under gdb with the invalid-operation trap of the FPU enabled a few
+  seconds before the stop, the first NaN comes from a ``log`` of -2.53 inside
+  the PSP 103 model (psp103.osdi) of bias_ref's M9.
+- Recording the solution vector at every evaluation of that device shows
+  the failing step: 272 ps from 2.25059 us, across the switching of the clock
+  buffer. Newton's iterates overshoot down the buffer chain (stage1 to
+  -0.81 V, stage3 to -1.12 V, the clock net to 1.77 V), then through the
+  samplers' internal nodes (-1.6 V, then -2.3 V), and at the tenth iteration
+  reach thousands of volts (vdd at 2326 V), where PSP's logarithm fails.
+  PSP through OSDI has no voltage limiting that would hold the iterates back.
+- After a failed step ngspice cuts the step by 8 and tries again. Built-in
+  devices then predict their starting voltages from their state history,
+  but OSDI devices read the solution vector left by the last Newton
+  iteration (ngspice's OSDI load passes that vector as the previous
+  solution, and neither the Newton loop nor the transient loop restores it).
+  Every retry therefore starts from NaN, the step falls to its minimum and
+  the run stops.
 
-The clock pin node is the best lead. The typical -0.4 V level stopped at
-3.75 us with the clock driven through 1 kOhm. It ran past that point with the
-clock driven through 50 Ohm, and it stopped earlier, at a falling edge
-(2.5 us), with 5 ns clock edges.
+A single Newton failure is thus fatal in a deck of the kit's OSDI devices,
+wherever it happens. It happened where the step control let a step grow
+across the fastest event of the circuit: the clock buffer and 22 samplers
+switching together. The step grew there because the clock pin had one 1 ns
+ramp with breakpoints only at its ends. Tolerances, solvers and integration
+methods changed where the step grew too far, which is why they only moved
+the stop.
 
-Other trials before this one: a short run stopped at the same instant
-whatever the delays of the logic bridges, and also when the sampler outputs
-were cut from the logic. A larger Newton iteration limit did not help.
-Removing the samplers' kick compensation devices, raising gmin and a clock
-made of a smooth source without corners each passed one case and not
-another. Backward Euler and tighter tolerances (reltol 1e-3 and 1e-4) passed
-the cases that were tried, at 1.6 to 8 times the CPU time.
+Fix
+---
 
-Mitigation and status
----------------------
+The clock pin source is a PWL whose every 1 ns edge is written as ten
+straight segments (``top::clock_points`` in the whole-converter script).
+Each corner is a breakpoint, and ngspice starts the step after a breakpoint
+at a tenth of the next interval, so no step across an edge exceeds about
+40 ps while the buffer and the samplers switch. The edge itself is still a
+1 ns linear ramp through 1 kOhm. A smooth clock source without breakpoints,
+tried earlier, made the stops more frequent, as this cause predicts.
 
-The whole-converter decks set ``xtrtol=7`` and ``chgtol=1e-16`` and keep the
-10 GOhm shunt. They
-start the clock at 2 us, once the supply and the bias are up, so that no
-sampler regenerates at a low supply. A level that still stops is run again
-with the next of three settings (Gear at reltol 5e-3, backward Euler at
-5e-3, Gear at 2e-3), each with the same two tolerances. Each level prints the setting
-that finished it (``setting_*`` of top_dc) and the CPU time of all its
-attempts. These settings belong to the simulation and are not part of the
-circuit. Because runs still stop, the two whole-converter benches are kept
-in their own configuration (``benches/whole.toml``, run by ``make dc`` and
-``make ramp``) and out of the sign-off run, and their rows stay open.
+Every whole-converter run uses one option set, stated once in the script
+(``reltol=5e-3 klu xtrtol=7 chgtol=1e-16``). The retries with other
+settings and the 10 GOhm node shunt are gone.
+
+Runs
+----
+
+The shortest deck ran past its stop to 8 us (92 CPU seconds), and the
+committed -0.4 V level with the logic in d_cosim, which had stopped at
+3.75 us, ran to 14 us (190 CPU seconds), both with the segmented edge.
+The results of the whole-converter benches with this fix are in the
+README's tables, each with the run that made it.
