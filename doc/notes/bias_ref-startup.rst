@@ -32,10 +32,40 @@ typical and slow corners.
 Verification
 ------------
 
-The testbench ``bias_startup`` ramps the supply from 0 to vdd in 1 us through
-10 ohm, loads ``ibias`` with a diode-connected 2u/4u NMOS and reports the time
-after which the output stays within 1 % of its mean over 40 us to 60 us.
-A second copy starts with ``ngate`` and ``cascode`` at ground and ``pgate`` at
-vdd, with the supply already up, and reports ``restart_us``. The deck prints
-no figure when a reference ends below 0.2 uA or is still moving after 40 us,
-so such a run fails the startup row rather than passing with a wrong number.
+The testbench ``bias_startup`` runs three copies of the reference at every
+corner and averages each output current once it has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Supply
+     - Load on ``ibias``
+     - Figures
+   * - 1 us ramp
+     - 0 to vdd in 1 us through 10 Ohm
+     - vco_pair, rings running
+     - ``settle_us``, ``ibias_ua``
+   * - release
+     - vdd from the start, loop nodes held at their off values until the
+       transient begins
+     - vco_pair bias diode (2u/4u NMOS)
+     - ``restart_us``, ``release_ua``
+   * - 1 ms ramp
+     - 0 to vdd in 1 ms through 10 Ohm
+     - vco_pair bias diode
+     - ``slow_ramp_ua``
+
+``settle_us`` is the last instant outside 1 % of the mean over 20 us to
+30 us. Each current must lie within 1.2 uA to 3.3 uA (the testbench gives the
+reason for the range), because a reference held off by its own loop also
+settles within 1 % of its final value. The released copy must start below
+20 nA, so a hold that leaves the mirror on gets no figure.
+
+The 1 us ramp alone does not show that the start-up branch works. In scratch
+runs of the testbench with M11 deleted from the netlist, the 1 us ramp still
+started the reference at the typical corner (2.04 uA, ``settle_us`` 1.79),
+and at ss, -40 C and 1.08 V it reached 0.72 uA and was still rising at 30 us.
+The released copy stayed off (0.15 uA and still rising at tt, 0.4 pA at ss),
+so the release is the case that holds the start-up branch to its job. The
+1 ms ramp started the reference in both of those runs (2.04 uA and 1.42 uA).
