@@ -1,0 +1,15 @@
+# vco_pair layout picture
+
+import pya
+
+print("vco_pair_png: reading " + gds)
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1000, 680)
+print("vco_pair_png: wrote " + png)
