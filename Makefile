@@ -11,8 +11,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := rin_pair dac_cell bias_ref vco_pair sampler clk_buf
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists test test-measure ramp dc blocks clean
-all: netlists logic
+.PHONY: all netlists test test-measure ramp dc offset-mismatch blocks clean
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -41,6 +41,10 @@ ramp: all
 
 dc: all
 	signoff sim signoff/huivcoadc.toml top_dc --corner $(CORNER)
+
+# Converter offset over five mismatch samples, zero level only
+offset-mismatch: all
+	TOP_DC_LEVELS= signoff sim signoff/huivcoadc.toml top_dc --corner tt_1p20V_27C --samples 5 --out build/signoff/offset_mismatch
 
 # Block testbenches at one corner
 blocks: all

@@ -13,6 +13,13 @@ set full_scale 0.4
 set nominal_span 192.0
 set levels {m400 -0.4 m200 -0.2 0 0.0 p200 0.2 p400 0.4}
 
+# Run a subset of the levels when asked, always with the zero level
+# The mismatch runs of the offset use the zero level alone.
+if {[info exists ::env(TOP_DC_LEVELS)]} {
+    set wanted [concat 0 $::env(TOP_DC_LEVELS)]
+    set levels [dict filter $levels script {name level} {expr {$name in $wanted}}]
+}
+
 # Run one process a level, side by side
 set jobs {}
 foreach {name level} $levels {
@@ -96,15 +103,6 @@ if {$failed} {
 # Print the figures
 set rest_p [dict get $results 0 ctrl_p_mean]
 set rest_n [dict get $results 0 ctrl_n_mean]
-set excursion 0.0
-foreach name {m400 p400} {
-    set waves [dict get $results $name waves]
-    lassign [dict get $results $name window] t1 t2
-    foreach ring {p n} rest [list $rest_p $rest_n] {
-        set deviation [measure::largest_deviation [dict get $waves time] [dict get $waves ctrl_$ring] $t1 $t2 $rest]
-        if {$deviation > $excursion} {set excursion $deviation}
-    }
-}
 foreach {name level} $levels {
     puts "mean_code_$name = [format %.3f [dict get $results $name mean_code]]"
     puts "cpu_s_$name = [format %.1f [dict get $results $name seconds]]"
@@ -119,9 +117,24 @@ puts "tap_edge_mismatch = [tcl::mathop::+ {*}$mismatches]"
 puts "settle_residue_lsb = [format %.3f [tcl::mathfunc::max {*}$residues]]"
 puts "ctrl_rest_p_v = [format %.4f $rest_p]"
 puts "ctrl_rest_n_v = [format %.4f $rest_n]"
-puts "ctrl_excursion_mv = [format %.2f [expr {$excursion * 1e3}]]"
 puts "idd_ua = [format %.2f [expr {[dict get $results 0 idd] * 1e6}]]"
 puts "iref_ua = [format %.2f [expr {[dict get $results 0 iref] * 1e6}]]"
 puts "offset_lsb = [format %.3f [dict get $results 0 mean_code]]"
+
+# Full-scale figures need both full-scale levels
+if {![dict exists $results m400] || ![dict exists $results p400]} {
+    puts "full-scale levels not run: no ctrl_excursion_mv or gain_error_pct"
+    exit 0
+}
+set excursion 0.0
+foreach name {m400 p400} {
+    set waves [dict get $results $name waves]
+    lassign [dict get $results $name window] t1 t2
+    foreach ring {p n} rest [list $rest_p $rest_n] {
+        set deviation [measure::largest_deviation [dict get $waves time] [dict get $waves ctrl_$ring] $t1 $t2 $rest]
+        if {$deviation > $excursion} {set excursion $deviation}
+    }
+}
+puts "ctrl_excursion_mv = [format %.2f [expr {$excursion * 1e3}]]"
 set span [expr {[dict get $results p400 mean_code] - [dict get $results m400 mean_code]}]
 puts "gain_error_pct = [format %.3f [expr {($span / $nominal_span - 1.0) * 100.0}]]"

@@ -6,7 +6,9 @@ namespace eval top {
     variable clock_start 1.5e-6
     variable reset_release 2.1e-6
     variable clock_edge 1e-9
-    variable edge_points 10
+    variable edge_points 5
+    variable decision_window 16e-9
+    variable decision_points 40
 
     # Integration settings of every whole-converter run
     # xtrtol keeps the truncation error factor at 7, because ngspice cuts it
@@ -51,24 +53,34 @@ proc top::select_nodes {} {
 }
 
 # Clock pin waveform from the clock start on
-# Each edge is written as edge_points straight segments. Every corner is a
-# breakpoint, so the time step stays a fraction of the edge while the clock
-# buffer and the 22 samplers switch. A single 1 ns ramp let the step grow to
-# 270 ps across that switching, where Newton can fail, and a failed Newton
-# iteration is fatal with the kit's OSDI devices (see the note on
-# whole-converter runs stopping on their time step).
+# Each 1 ns edge is written as straight segments, and after each rising edge
+# the level carries more corners through the samplers' decision window.
+# Every corner is a breakpoint, and ngspice starts the step after one at a
+# tenth of the next interval, so the step stays near 100 ps while the clock
+# buffer switches and under about 200 ps while the samplers regenerate. A
+# Newton failure on a longer step across either event is fatal with the
+# kit's OSDI devices (see the note on whole-converter runs stopping on their
+# time step).
 proc top::clock_points {vdd stop} {
     variable clock_start
     variable clock_edge
     variable edge_points
+    variable decision_window
+    variable decision_points
     variable period
     set points [list 0 0]
     for {set rise [expr {$clock_start + $period / 2.0}]} {$rise < $stop} {set rise [expr {$rise + $period}]} {
         foreach {edge from to} [list $rise 0.0 $vdd [expr {$rise + $period / 2.0}] $vdd 0.0] {
             for {set k 0} {$k <= $edge_points} {incr k} {
                 set fraction [expr {double($k) / $edge_points}]
-                lappend points [format %.6g [expr {$edge + $fraction * $clock_edge}]] \
+                lappend points [format %.9g [expr {$edge + $fraction * $clock_edge}]] \
                     [format %.6g [expr {$from + $fraction * ($to - $from)}]]
+            }
+            if {$to == $vdd} {
+                for {set k 1} {$k <= $decision_points} {incr k} {
+                    set time [expr {$edge + $clock_edge + $k * $decision_window / $decision_points}]
+                    lappend points [format %.9g $time] $vdd
+                }
             }
         }
     }
@@ -174,7 +186,7 @@ proc top::deck {corner root label input stop} {
     lappend lines "set num_threads=1"
     lappend lines "tran 2n $stop"
     lappend lines "wrdata waves.txt v(xcore.ctrl_p) v(xcore.ctrl_n) i(vsupply) v(tap_p) v(tap_n) v(clk) i(vreference)"
-    lappend lines "rusage time"
+    lappend lines "rusage all"
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n
