@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := rin_pair dac_cell bias_ref vco_pair sampler clk_buf
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlists test test-measure ramp dc offset-mismatch blocks clean
+.PHONY: all netlists test test-measure ramp dc offset-mismatch noise-contributors blocks clean
 all: netlists logic layout
 
 netlists: $(NETLISTS)
@@ -45,6 +45,10 @@ dc: all
 # Converter offset over five mismatch samples, zero level only
 offset-mismatch: all
 	TOP_DC_LEVELS= signoff sim signoff/huivcoadc.toml top_dc --corner tt_1p20V_27C --samples 5 --out build/signoff/offset_mismatch
+
+# Noise by device, on the schematic of the VCO pair
+noise-contributors: netlists
+	signoff sim benches/schematic.toml noise_contributors --corner $(CORNER) --out build/signoff/noise_contributors
 
 # Block testbenches at one corner
 blocks: all

@@ -53,10 +53,33 @@ module adc_logic (
     .ready_n   (ready_n)
   );
 
-  // Release the clock domain once both rings count
+  // Release the clock domain once both rings count, or after a wait
+  // At full-scale input the DAC still holds its reset code, which can starve
+  // one ring until it stops. That ring never releases its own domain, so the
+  // sampling domain starts without it after WAIT_CYCLES clock cycles and the
+  // DAC restarts the ring. Its counter joins at its own release.
+  localparam int WAIT_CYCLES = 4;
+  logic       clock_rst_n;
+  logic [2:0] wait_count;
+  logic       waited;
+
+  reset_sync u_clock_sync (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .rst_sync_n(clock_rst_n)
+  );
+
+  always_ff @(posedge clk or negedge clock_rst_n)
+    if (!clock_rst_n)
+      wait_count <= '0;
+    else if (!waited)
+      wait_count <= wait_count + 3'd1;
+
+  assign waited = (wait_count == 3'(WAIT_CYCLES));
+
   reset_sync u_sample_sync (
     .clk       (clk),
-    .rst_n     (rst_n & ready_p & ready_n),
+    .rst_n     (rst_n & ((ready_p & ready_n) | waited)),
     .rst_sync_n(sample_rst_n)
   );
 

@@ -216,8 +216,10 @@ module adc_logic_tb;
         rate[ring] = rest_rate[ring] + ((ring == 0) ? drive : -drive);
         if (rate[ring] > 1.75 * rest_rate[ring])
           rate[ring] = 1.75 * rest_rate[ring];
-        if (rate[ring] < 0.25 * rest_rate[ring])
-          rate[ring] = 0.25 * rest_rate[ring];
+        // A ring starved below its tuning range stops, as the transistor
+        // rings do at full scale while the DAC still holds its reset code.
+        if (rate[ring] < 0.0)
+          rate[ring] = 0.0;
       end else
         rate[ring] = rest_rate[ring];
     end
@@ -226,6 +228,8 @@ module adc_logic_tb;
   function automatic real edge_time(input integer ring);
     real target;
     target = 11.0 * next_edge[ring] + tap_delay;
+    if (rate[ring] <= 0.0)
+      return 1.0e30;
     return last_time + (target - phase[ring]) / rate[ring];
   endfunction
 
