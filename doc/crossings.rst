@@ -38,24 +38,210 @@ runs are outside CI and are recorded here, failures too.
      - bcs
 
 The corners live in their own configuration, ``benches/crossings.toml``, with
-the library, the SPICE options and the testbenches of the sign-off
+the library, the SPICE options and the block testbenches of the sign-off
 configuration but no rows, so the locked limits are untouched and signoff
-judges nothing there. You compare each figure with the row that holds it at
-the sign-off corners, as the tables below do.
+judges nothing there. Like the sign-off configuration, it simulates the VCO
+pair from its extracted layout (``build/layout/vco_pair.gds``, built by
+``make layout``), and every other block from its schematic. You compare each
+figure with the row or design budget that holds it at the sign-off corners,
+as the tables below do. The whole-converter testbenches are not run here.
 
 Running the crossings
 ---------------------
 
-``make crossings`` builds the netlists and runs every testbench of
-``CROSSING_BENCHES`` (in ``mk/crossings.mk``) at every corner of the
-crossings configuration, one run at a time. Each run leaves its deck and log
-in ``build/signoff/crossings/BENCH/CORNER``, and the target ends by listing
-the runs that did not complete. To run one testbench at one crossing, use::
+``make crossings`` builds the netlists and the VCO pair layout and runs
+every testbench of ``CROSSING_BENCHES`` (in ``mk/crossings.mk``) at every
+corner of the crossings configuration, one run at a time. Each run leaves
+its deck and log in ``build/signoff/crossings/BENCH/CORNER``, and the target
+ends by listing the runs that did not complete. To run one testbench at one
+crossing, use::
 
    signoff sim benches/crossings.toml bias_startup --corner ss_1p32V_m40C
 
-To add a block, append its testbench to ``CROSSING_BENCHES`` and to the
-crossings configuration, and give it a section here.
+Add ``--schematic`` to simulate the VCO pair from its schematic, and
+``--samples 5`` for the DAC mismatch figures. To add a block, append its
+testbench to ``CROSSING_BENCHES`` and to the crossings configuration, and
+give it a section here.
+
+Summary
+-------
+
+Every testbench was run once at each crossing. The table shows where a
+block misses a row or a design budget, and the section of each block names
+the note in ``doc/notes`` that gives the cause and a proposed fix. None of
+these fixes is applied yet, so every miss below is still open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - ``ss_1p32V_m40C``
+     - ``ff_1p08V_105C``
+     - ``ff_1p32V_105C_passives_wcs``
+     - ``ss_1p08V_m40C_passives_bcs``
+   * - vco_pair
+     - rest frequency below 3 MHz
+     - loop gain 0.59, far below 0.85
+     - loop gain 0.837, below 0.85
+     - loop gain 1.168, above 1.15
+   * - front-end noise
+     - meets (schematic)
+     - 53.2 uVrms, misses the ``noise`` row
+     - meets (schematic)
+     - meets (schematic)
+   * - bias_ref
+     - meets
+     - meets
+     - meets
+     - meets
+   * - sampler
+     - wrong sign for 1 mV at 0.25 vdd
+     - meets
+     - meets
+     - meets
+   * - clk_buf
+     - testbench stops at the first clock edge
+     - runs
+     - runs
+     - edge figures misread
+   * - DAC
+     - meets
+     - meets
+     - meets
+     - switch share 0.101 % in 3 of 5 samples
+
+The ``noise`` testbench does not complete on the extracted VCO pair. It
+failed at the four crossings and at ``tt_1p20V_27C`` of the sign-off
+configuration (see Front-end noise).
+
+vco_pair
+--------
+
+The testbench is ``vco_pair``. It prints the ring rest frequency at the
+balance of two coarse codes, the loop gain b for one coarse step, and the
+control delay from a DAC select edge until both starving lines of ring P
+have settled within 5 %. Each row comes from::
+
+   signoff sim benches/crossings.toml vco_pair --corner CORNER
+
+on the extracted layout. ``f0_n_mhz`` agrees with ``f0_p_mhz`` within 0.1 %
+at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``f0_p_mhz``
+     - ``loop_gain_b``
+     - ``ctrl_delay_ns``
+     - Result
+   * - Budget
+     - 3 to 6
+     - 0.85 to 1.15
+     - at most 50
+     -
+   * - ``ss_1p32V_m40C``
+     - 2.67
+     - 1.049
+     - 48.6
+     - rest frequency missed
+   * - ``ff_1p08V_105C``
+     - 5.63
+     - 0.590
+     - 41.1
+     - loop gain missed
+   * - ``ff_1p32V_105C_passives_wcs``
+     - 3.99
+     - 0.837
+     - 48.7
+     - loop gain missed
+   * - ``ss_1p08V_m40C_passives_bcs``
+     - 3.74
+     - 1.168
+     - 39.3
+     - loop gain missed
+
+The slow rest frequency is the miss that the sign-off slow corner already
+has (2.66 MHz on the extracted layout). Cold and the wcs rppd set the bias
+current, and the higher supply adds almost nothing.
+
+At ``ff_1p08V_105C`` the vbp transconductor pair is in triode, so its gain
+and the loop gain collapse. The note "vco_pair crossings: transconductor
+headroom at low supply and high temperature" gives the operating point and
+the proposed fix.
+
+At the two passive crossings the loop gain leaves its budget by 0.013 and
+0.018. b falls as the rppd and MIM values rise and rises as they fall, and
+the MOS corner moves it the other way, so the sign-off corners partly cancel
+the two and the crossings add them. The note "vco_pair crossings: loop gain
+against the passives" gives the figures.
+
+The same four runs on the schematic (``--schematic``) gave b = 1.115, 0.479,
+0.877 and 1.244, rest frequencies of 2.89, 6.04, 4.28 and 4.05 MHz and
+control delays of 47.9, 38.4, 46.0 and 39.1 ns, in the order of the table.
+The extracted runs took 483 s of CPU time in all.
+
+Front-end noise
+---------------
+
+The testbench is ``noise``. The row ``noise`` limits ``vn_uvrms`` to 40
+uVrms. Besides the total, the testbench breaks the noise down by device and
+names each device of the vco_pair schematic. The extracted netlist numbers
+its devices anew, so those names are missing and ngspice stops with an error
+after the total has been printed. signoff then voids the whole run. This
+happened at every crossing, and ``signoff sim signoff/huivcoadc.toml noise
+--corner tt_1p20V_27C`` on the sign-off configuration reports the row as not
+measured for the same reason. The note "noise crossings: testbench voided on
+the extracted VCO pair" tells what would mend the testbench.
+
+The judged figures below are therefore from the schematic::
+
+   signoff sim benches/crossings.toml noise --corner CORNER --schematic
+
+The extracted column gives the total that each voided run of
+``signoff sim benches/crossings.toml noise --corner CORNER`` printed before
+it stopped. It is shown for comparison only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``vn_uvrms`` (schematic)
+     - ``line_gain_v_per_v``
+     - ``vn_uvrms`` (extracted, run voided)
+     - Result
+   * - Limit
+     - at most 40
+     -
+     -
+     -
+   * - ``ss_1p32V_m40C``
+     - 25.70
+     - 3.09
+     - 25.98
+     - meets
+   * - ``ff_1p08V_105C``
+     - 53.22
+     - 1.61
+     - 43.22
+     - misses ``noise``
+   * - ``ff_1p32V_105C_passives_wcs``
+     - 34.06
+     - 2.91
+     - 34.35
+     - meets
+   * - ``ss_1p08V_m40C_passives_bcs``
+     - 26.22
+     - 3.07
+     - 26.51
+     - meets
+
+The noise row is missed at ``ff_1p08V_105C`` for the same reason as the loop
+gain. The vbp pair in triode passes only about half the usual gain to the
+starving lines (1.61 V/V against about 3), so every source behind it counts
+about twice at the input. The mirrors give 36.8 uVrms and the
+transconductor 29.4 uVrms there, against 20.6 and 14.2 at
+``ss_1p32V_m40C``.
 
 bias_ref
 --------
@@ -66,10 +252,11 @@ supply up, and ramps a third copy in 1 ms. The rows that judge it at the
 sign-off corners are ``startup`` (``settle_us`` at most 20 us) and
 ``bias_ramp_current``, ``bias_release_current`` and
 ``bias_slow_ramp_current`` (``ibias_ua``, ``release_ua`` and
-``slow_ramp_ua`` within 1.2 uA to 3.3 uA). All figures are from the
-schematic. The crossing rows come from ``make crossings``, the sign-off
-corners from ``signoff sim signoff/huivcoadc.toml bias_startup --corner
-CORNER``, on the same design.
+``slow_ramp_ua`` within 1.2 uA to 3.3 uA). The crossing rows come from
+``signoff sim benches/crossings.toml bias_startup --corner CORNER``, with the
+extracted VCO pair as load. The sign-off rows are from ``signoff sim
+signoff/huivcoadc.toml bias_startup --corner CORNER`` on the schematic of the
+VCO pair, and are kept for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -81,6 +268,13 @@ CORNER``, on the same design.
      - release_ua
      - slow_ramp_ua
      - Result
+   * - Limit
+     - at most 20
+     -
+     - 1.2 to 3.3
+     - 1.2 to 3.3
+     - 1.2 to 3.3
+     -
    * - ``tt_1p20V_27C`` (sign-off)
      - 1.63
      - 0.22
@@ -103,7 +297,7 @@ CORNER``, on the same design.
      - 2.671
      - meets every row
    * - ``ss_1p32V_m40C``
-     - 1.23
+     - 1.22
      - 0.23
      - 1.444
      - 1.444
@@ -118,22 +312,246 @@ CORNER``, on the same design.
      - meets every row
    * - ``ff_1p32V_105C_passives_wcs``
      - 1.18
-     - 1.06
+     - 1.07
      - 2.103
      - 2.103
      - 2.103
      - meets every row
    * - ``ss_1p08V_m40C_passives_bcs``
-     - 1.34
+     - 1.33
      - 0.21
      - 1.768
-     - 1.769
-     - 1.769
+     - 1.768
+     - 1.768
      - meets every row
 
 The reference starts in every case at every crossing. The sign-off corners
 remain the extremes of the bias current, because cold and a high rppd sheet
 both lower it, and the slow corner takes both while the fast corner takes the
 opposite pair. The supply moves the current by about 3 % between 1.08 V and
-1.32 V at ff and 105 C. The four crossing runs took 501 s of CPU time in
-all.
+1.32 V at ff and 105 C. The extracted load moved no figure by more than
+0.01 us or 0.001 uA against the same runs with the schematic of the VCO
+pair as load. The four
+crossing runs took 991 s of CPU time in all.
+
+sampler
+-------
+
+The testbench is ``sampler``. It drives 22 samplers from clk_buf and
+measures the decision for 1 mV after a 100 mV decision of the opposite sign
+at five common modes, each sign once, and the kick on a 100 fF node held
+through 100 kOhm. The design budget is a decision within 50 ns and a kick
+under 5 mV. ``decision_ns`` reads 1000 when any 1 mV cycle is wrong, slower
+than 50 ns or not held. Each row comes from::
+
+   signoff sim benches/crossings.toml sampler --corner CORNER
+
+Decision times are in ns, the slower of the two signs, at the common mode
+given as a share of vdd. Kicks are in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.25
+     - 0.35
+     - 0.5
+     - 0.65
+     - 0.75
+     - ``kick_mv``
+     - ``wrong_cycles``
+     - Result
+   * - Budget
+     - at most 50
+     - at most 50
+     - at most 50
+     - at most 50
+     - at most 50
+     - under 5
+     - 0
+     -
+   * - ``ss_1p32V_m40C``
+     - wrong sign
+     - 5.54
+     - 3.48
+     - 2.57
+     - 2.34
+     - 3.18
+     - 2
+     - decision missed
+   * - ``ff_1p08V_105C``
+     - 7.03
+     - 5.12
+     - 3.76
+     - 3.21
+     - 3.05
+     - 3.39
+     - 0
+     - meets
+   * - ``ff_1p32V_105C_passives_wcs``
+     - 5.48
+     - 3.95
+     - 2.86
+     - 2.47
+     - 2.33
+     - 3.58
+     - 0
+     - meets
+   * - ``ss_1p08V_m40C_passives_bcs``
+     - 13.17
+     - 9.94
+     - 6.42
+     - 4.41
+     - 3.94
+     - 2.92
+     - 0
+     - meets
+
+At ``ss_1p32V_m40C`` and 0.25 vdd both 1 mV cycles came out with the wrong
+sign, while 5 mV and more were resolved correctly. The bypass devices M4 and
+M5 have their gates on vdd, so at 1.32 V they take a much larger share of
+the discharge current from an input pair that sits deep in weak inversion at
+0.33 V and -40 C. The note "sampler crossings: wrong sign at high supply and
+cold" gives the runs that show it and the proposed fix.
+
+The 22 samplers draw 2.51, 2.79, 3.71 and 1.94 uA in the order of the table.
+The four runs took 621 s of CPU time in all.
+
+clk_buf
+-------
+
+The testbench is ``clk_buf``. It drives the clock buffer through 1 kOhm with
+1 ns edges into the clock wire, the logic input and 22 samplers. No row or
+budget bounds its figures, so the table only records them. Each row comes
+from::
+
+   signoff sim benches/crossings.toml clk_buf --corner CORNER
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``clk_rise_ps``
+     - ``clk_fall_ps``
+     - ``clk_delay_ns``
+     - ``clk_high_ns``
+     - ``clk_buf_iavg_ua``
+     - Result
+   * - ``ss_1p32V_m40C``
+     - (77.0)
+     - (68.9)
+     - (0.444)
+     - (249.98)
+     - (0.699)
+     - stops at 200.47 ns
+   * - ``ff_1p08V_105C``
+     - 76.6
+     - 76.5
+     - 0.412
+     - 249.96
+     - 0.654
+     - runs
+   * - ``ff_1p32V_105C_passives_wcs``
+     - 64.4
+     - 65.0
+     - 0.309
+     - 249.97
+     - 0.877
+     - runs
+   * - ``ss_1p08V_m40C_passives_bcs``
+     - (103.7)
+     - (95.1)
+     - 0.650
+     - 249.98
+     - 0.521
+     - edges misread
+
+At ``ss_1p32V_m40C`` ngspice stops with ``Timestep too small`` at 200.47 ns,
+0.47 ns into the first clock edge, because every Newton iterate turns to NaN.
+This is the failure that the note "Whole-converter runs stopping on their
+time step" describes, and the same cure works. The figures in parentheses
+are from a copy of the deck whose clock edges are written as ten straight
+segments each. The note "clk_buf crossings: time step at the first clock
+edge" gives the details.
+
+At ``ss_1p08V_m40C_passives_bcs`` the run completes, but ``clk_rise_ps``
+and ``clk_fall_ps`` read 500100 and -499910. The clock net rises to 113 mV
+while the supply ramps, which is just above the 10 % level of the rise and
+fall measures, so they count one edge too many. The figures in parentheses
+are from a copy of the deck whose two measures start at 150 ns. The note
+"clk_buf crossings: a power-up bump counted as an edge" gives the details.
+
+The sign-off slow corner gave 114.8 ps, 105.5 ps and 0.657 ns for the
+rise, fall and delay (``signoff sim signoff/huivcoadc.toml clk_buf --corner
+ss_1p08V_m40C``), so the crossings bring no slower edge.
+
+DAC
+---
+
+The testbench is ``dac_mismatch``. It repeats the 30 elements of the dac
+level at the control-node rest point and prints the share of the switch
+drop in the element drop and the step weight error of every element. The
+design budget is a switch resistance of at most 0.1 % of the element in both
+states and an element sigma of at most 0.1 %. The switch shares without
+mismatch come from::
+
+   signoff sim benches/crossings.toml dac_mismatch --corner CORNER
+
+and the mismatch figures from the same command with ``--samples 5``
+(samples 1 to 5, seeds 1 to 5). The element sigma is pooled over the five
+samples (140 degrees of freedom). Shares and errors are in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PMOS share
+     - NMOS share
+     - largest share, 5 samples
+     - element sigma
+     - largest element error
+     - Result
+   * - Budget
+     - at most 0.1
+     - at most 0.1
+     - at most 0.1
+     - at most 0.1
+     -
+     -
+   * - ``ss_1p32V_m40C``
+     - 0.080
+     - 0.059
+     - 0.083
+     - 0.094
+     - 0.321
+     - meets
+   * - ``ff_1p08V_105C``
+     - 0.065
+     - 0.065
+     - 0.070
+     - 0.094
+     - 0.322
+     - meets
+   * - ``ff_1p32V_105C_passives_wcs``
+     - 0.053
+     - 0.054
+     - 0.057
+     - 0.094
+     - 0.322
+     - meets
+   * - ``ss_1p08V_m40C_passives_bcs``
+     - 0.097
+     - 0.073
+     - 0.101
+     - 0.094
+     - 0.321
+     - switch share missed
+
+The element errors agree with those of the sign-off corners to within
+0.002 %,
+because the rppd mismatch does not follow the corner. The switch share is
+largest where the switch is slow and the element is short. At
+``ss_1p08V_m40C_passives_bcs`` the element is 474 kOhm against 580 kOhm at
+the sign-off slow corner, and the PMOS share reaches 0.1008 %, 0.1004 % and
+0.1006 % in samples 1, 3 and 4. The note "dac crossings: switch share with
+the bcs rppd" gives the proposed fix.

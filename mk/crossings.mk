@@ -1,12 +1,12 @@
 # Corner crossings
 
-CROSSING_BENCHES := bias_startup
+CROSSING_BENCHES := vco_pair noise bias_startup sampler clk_buf dac_mismatch
 CROSSING_CORNERS := $(shell awk '/^\[\[corner\]\]/ { corner = 1 } corner && /^name/ { gsub(/"/, "", $$3); print $$3; corner = 0 }' benches/crossings.toml)
 
 .PHONY: crossings
 
 # Run every bench at every crossing corner, then list the runs that failed
-crossings: netlists
+crossings: netlists layout
 	@failed=""; \
 	for bench in $(CROSSING_BENCHES); do \
 	  for corner in $(CROSSING_CORNERS); do \
