@@ -6,7 +6,15 @@ vbuffer vdd vdd_buffer 0
 vhalf half_vdd 0 {vdd/2}
 
 * clock pin through 1 kOhm with 1 ns edges
-vclock clock_source 0 pulse(0 {vdd} 200n 1n 1n 249n 500n)
+* Each 1 ns edge is written as five segments, whose corners are breakpoints
+* that keep the time step short while the buffer and samplers switch. A
+* Newton failure on a long step there is fatal with the kit's OSDI devices.
+* The waveform repeats every 500 ns from 200 ns on.
+vclock clock_source 0 pwl(
++ 0 0  200n 0  200.2n {0.2*vdd}  200.4n {0.4*vdd}  200.6n {0.6*vdd}  200.8n {0.8*vdd}
++ 201n {vdd}  450n {vdd}  450.2n {0.8*vdd}  450.4n {0.6*vdd}  450.6n {0.4*vdd}  450.8n {0.2*vdd}
++ 451n 0  700n 0
++ ) r=200n
 rclock clock_source clk_in 1k
 xbuffer vdd_buffer 0 clk_in clk clk_buf
 
@@ -48,8 +56,8 @@ let low = 0.1 * 2 * half
 let high = 0.9 * 2 * half
 
 * edges of the second and third cycles
-meas tran rise_time trig v(clk) val=$&low rise=2 targ v(clk) val=$&high rise=2
-meas tran fall_time trig v(clk) val=$&high fall=2 targ v(clk) val=$&low fall=2
+meas tran rise_time trig v(clk) val=$&low td=150n rise=2 targ v(clk) val=$&high td=150n rise=2
+meas tran fall_time trig v(clk) val=$&high td=150n fall=2 targ v(clk) val=$&low td=150n fall=2
 meas tran delay_rise trig v(clk_in) val=$&half rise=2 targ v(clk) val=$&half rise=2
 meas tran delay_fall trig v(clk_in) val=$&half fall=2 targ v(clk) val=$&half fall=2
 meas tran high_time trig v(clk) val=$&half rise=2 targ v(clk) val=$&half fall=2

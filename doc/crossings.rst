@@ -68,8 +68,11 @@ Summary
 
 Every testbench was run once at each crossing. The table shows where a
 block misses a row or a design budget, and the section of each block names
-the note in ``doc/notes`` that gives the cause and a proposed fix. None of
-these fixes is applied yet, so every miss below is still open.
+the note in ``doc/notes`` that gives the cause and a proposed fix. The two
+faults of the clk_buf testbench and the failure of the noise testbench on the
+extracted VCO pair are fixed, as their sections say. The misses of the VCO
+pair, the sampler and the DAC are still open and listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -100,19 +103,21 @@ these fixes is applied yet, so every miss below is still open.
      - meets
      - meets
    * - clk_buf
-     - testbench stops at the first clock edge
+     - stopped at the first clock edge, runs with segmented clock edges
      - runs
      - runs
-     - edge figures misread
+     - edge figures misread, right once measured after the supply ramp
    * - DAC
      - meets
      - meets
      - meets
      - switch share 0.101 % in 3 of 5 samples
 
-The ``noise`` testbench does not complete on the extracted VCO pair. It
-failed at the four crossings and at ``tt_1p20V_27C`` of the sign-off
-configuration (see Front-end noise).
+The ``noise`` testbench did not complete on the extracted VCO pair, at the
+four crossings and at ``tt_1p20V_27C`` of the sign-off configuration,
+because it named devices of the schematic. It now keeps its breakdown by
+device in a testbench of its own on the schematic (see Front-end noise), and
+the crossing figures of the table were taken with ``--schematic``.
 
 vco_pair
 --------
@@ -470,15 +475,16 @@ At ``ss_1p32V_m40C`` ngspice stops with ``Timestep too small`` at 200.47 ns,
 0.47 ns into the first clock edge, because every Newton iterate turns to NaN.
 This is the failure that the note "Whole-converter runs stopping on their
 time step" describes, and the same cure works. The figures in parentheses
-are from a copy of the deck whose clock edges are written as ten straight
-segments each. The note "clk_buf crossings: time step at the first clock
+are from the testbench with its clock edges written as straight segments,
+as it is now (the first such run used ten segments, the testbench five). The note "clk_buf crossings: time step at the first clock
 edge" gives the details.
 
 At ``ss_1p08V_m40C_passives_bcs`` the run completes, but ``clk_rise_ps``
 and ``clk_fall_ps`` read 500100 and -499910. The clock net rises to 113 mV
 while the supply ramps, which is just above the 10 % level of the rise and
 fall measures, so they count one edge too many. The figures in parentheses
-are from a copy of the deck whose two measures start at 150 ns. The note
+are from the testbench with its two measures starting at 150 ns, as it is
+now (103.7 ps and 95.7 ps with the five-segment edges). The note
 "clk_buf crossings: a power-up bump counted as an edge" gives the details.
 
 The sign-off slow corner gave 114.8 ps, 105.5 ps and 0.657 ns for the

@@ -19,15 +19,14 @@ first or third at the other. The bump is harmless to the circuit, because
 113 mV is far below any threshold. At the other crossings it stayed below
 10 % of vdd.
 
-Proposed fix
-------------
+Fix
+---
 
-Start the ``rise_time`` and ``fall_time`` measures of ``benches/clk_buf.sp``
-after the supply ramp (``td=150n`` on trigger and target). A copy of the deck
-with that change gave 103.7 ps and 95.1 ps at this crossing, against 114.8 ps
-and 105.5 ps at ``ss_1p08V_m40C``.
-
-The fix is not applied, so this crossing still prints the wrong edge times.
+The ``rise_time`` and ``fall_time`` measures of ``benches/clk_buf.sp`` start
+after the supply ramp (``td=150n`` on trigger and target). With that change
+and the segmented clock edges, this crossing gave 103.7 ps and 95.7 ps, against
+114.8 ps and 105.5 ps at ``ss_1p08V_m40C`` (``signoff sim
+benches/crossings.toml clk_buf --corner ss_1p08V_m40C_passives_bcs``).
 
 Runs
 ----

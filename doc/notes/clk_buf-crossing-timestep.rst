@@ -23,17 +23,16 @@ point as drawn, but ran through with the samplers removed, with the kick
 compensation devices M14 and M15 removed from the samplers, at -39 C, with
 ``method=trap``, with ``reltol=1e-3`` and with a largest step of 0.2 ns.
 
-Proposed fix
-------------
+Fix
+---
 
-Write each 1 ns edge of the clock pin source in ``benches/clk_buf.sp`` as ten
-straight segments, as the whole-converter script does. A copy of the deck
-with that source ran at ``ss_1p32V_m40C`` and gave a 77.0 ps rise, a
-68.9 ps fall and a 0.444 ns delay. ``benches/sampler.sp`` has the same clock
-source and load. It completed at every crossing, but should get the same
-edges.
-
-The fix is not applied, so the testbench still stops at this crossing.
+The clock pin source of ``benches/clk_buf.sp`` writes each 1 ns edge as
+five straight segments, as the whole-converter script does, and
+``benches/sampler.sp`` has the same source with more corners through the
+samplers' decision window. The clk_buf testbench then ran at
+``ss_1p32V_m40C`` and gave a 77.0 ps rise, a 69.0 ps fall and a 0.443 ns
+delay (``signoff sim benches/crossings.toml clk_buf --corner
+ss_1p32V_m40C``).
 
 Runs
 ----
