@@ -121,3 +121,106 @@ is still open.
        100 kOhm. The slowest decision is 10.5 ns (ss, 0.25 vdd) and the
        largest kick 4.45 mV (ff). Every ring node carries a 108 fF MIM
        capacitor.
+
+Second review of the plan
+-------------------------
+
+A second review worked two more cases through the plan. Both held for the
+plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - An input held at +1.5 FS keeps winding the rings apart. With the
+       difference code only saturated, the phase difference would pass
+       +352 about ten samples later and read as -350, so the DAC would aid
+       the input and the code would swing to negative full scale.
+     - blocks function
+     - Already handled by the logic: while v is saturated the excess phase
+       is moved into a slip register and dropped, so the difference never
+       reaches the wrap and the loop relocks within 16 samples.
+     - Logic testbench: +/-1.5 FS held for 120 samples at loop gains 0.85,
+       1 and 1.15, every held code checked to be at full scale of the
+       input's sign, then the return to 0, +/-6, +/-7 and +/-7.5 coarse
+       steps within 16 samples (``make test-logic``, 649 passed, 0 failed).
+       A copy of the logic without the slip register fails 24 of these
+       held-code checks.
+   * - S2
+     - Every bench ramps the supply in about 1 us, where 50 fF of coupling
+       can start the self-biased loop without its start-up branch. A 1 ms
+       ramp gives a thousand times less, and a reference stuck at leakage
+       current would still settle within 1% of its own final value.
+     - blocks function
+     - The bench now also ramps the supply over 1 ms and releases the
+       reference from a state with every loop node off and the supply up,
+       and each final current must lie within 1.2 to 3.3 uA (rows of the
+       project's own configuration). The start-up branch starts the
+       reference in both cases, so the circuit is unchanged.
+     - bias_startup at every corner: 2.04, 1.42 and 2.67 uA at tt, ss and ff
+       in all three cases, and the same at the four corner crossings
+       (``doc/crossings.rst``). A copy of the netlist without the start-up
+       kick device M11 stays off on release at tt and ss, which the release
+       row rejects, while the 1 ms ramp still started it in simulation.
+
+Review of the first whole-converter runs
+----------------------------------------
+
+The first whole-converter runs were reviewed with the runs themselves. The
+cases below were found, and each is closed or listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Whole-converter runs stop with a time step too small 300 to 640 ps
+       after a clock pin edge, at every corner and with every option set.
+     - blocks every whole-converter row
+     - The stop is a Newton failure on a 272 ps step across the clock
+       buffer's switching, made fatal because the kit's OSDI devices restart
+       from the diverged iterate (the note on whole-converter runs stopping
+       on their time step). The clock pin edge is written as ten
+       breakpoint segments, so no step across it exceeds about 40 ps. One
+       option set, no retries.
+     - W1_COVER
+   * - W2
+     - top_dc and top_ramp sit outside the sign-off run, so main_ramp,
+       ctrl_excursion and idd are not judged in CI.
+     - rows unjudged
+     - Both benches are back in the sign-off configuration. Reset is
+       released at 2.1 us, the ramp runs as four 32-sample segments side by
+       side, each from reset with 16 samples of its own settling.
+     - W2_COVER
+   * - W3
+     - The whole-converter decks run at reltol 5e-3 while the blocks run at
+       1e-4.
+     - risk to every whole-converter figure
+     - A level is compared with a run at reltol 1e-3.
+     - W3_COVER
+   * - W4
+     - Leaf schematics were written by a script, so they could not be
+       opened and edited as the sources of the design.
+     - maintainability
+     - The schematic writer and its check are gone. The .sch files are the
+       sources, each device with its sizing reason beside it.
+     - ``make netlists`` netlists every cell from its schematic.
+   * - W5
+     - Only the top-level nets carried estimated wire loads, while the
+       specification asks for them in every schematic.
+     - figures read fast
+     - The sampler's and the clock buffer's internal nets carry 0.1 fF per
+       um of estimated route (10 um a sampler net, 20 um a buffer stage),
+       marked as estimates in the schematics.
+     - Every whole-converter and sampler run below includes them.

@@ -22,37 +22,45 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The project
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with estimated wire loads), not from an extracted layout, and names the testbench run that made it. The noise and start-up rows are from `signoff run signoff/huivcoadc.toml` (the CI check), the other block figures from `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the same design.
+The VCO pair is simulated from its drawn and extracted layout in every bench (capacitance only, `signoff extract`), and the other blocks from their schematics with estimated wire loads. Each figure names the testbench run that made it: `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the committed design, the same benches that `signoff run` judges in CI.
 
 | Row or budget | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit | Run |
 |---|---|---|---|---|---|---|
-| noise | input-referred noise, 1 Hz to 10 kHz (.noise estimate) | 29.8 uVrms | 26.4 uVrms | 34.1 uVrms | at most 40 | noise |
-| startup | bias within 1% after the supply ramp, VCO pair as load | 1.63 us | 1.37 us | 1.14 us | at most 20 | bias_startup |
-| (budget) | loop gain b for one coarse step | 1.039 | 0.959 | 1.061 | 0.85 to 1.15 | vco_pair |
-| (budget) | control path from a DAC edge to the ring current | 42.1 ns | 48.5 ns | 38.0 ns | at most 50 | vco_pair |
-| (budget) | ring rest frequency | 4.50 MHz | 2.85 MHz | 6.16 MHz | 3 to 6 | vco_pair |
-| (budget) | sampler decision for 1 mV, worst of 0.25 to 0.75 vdd | 5.75 ns | 10.45 ns | 4.50 ns | at most 50 | sampler |
-| (budget) | sampler kick on a 100 fF node | 3.37 mV | 2.55 mV | 4.45 mV | under 5 | sampler |
+| noise | input-referred noise, 1 Hz to 10 kHz (.noise estimate) | 30.1 uVrms | 26.7 uVrms | 34.5 uVrms | at most 40 | noise |
+| startup | bias within 1% after a 1 us supply ramp, VCO pair as load | @@SETTLE_TT us | @@SETTLE_SS us | @@SETTLE_FF us | at most 20 | bias_startup |
+| (own rows) | bias current after a 1 us ramp, a 1 ms ramp and a release from zero current | @@IB_TT uA | @@IB_SS uA | @@IB_FF uA | 1.2 to 3.3 | bias_startup |
+| (budget) | loop gain b for one coarse step | @@B_TT | @@B_SS | @@B_FF | 0.85 to 1.15 | vco_pair |
+| (budget) | control path from a DAC edge to the ring current | @@D_TT ns | @@D_SS ns | @@D_FF ns | at most 50 | vco_pair |
+| (budget) | ring rest frequency | @@F_TT MHz | @@F_SS MHz | @@F_FF MHz | 3 to 6 | vco_pair |
+| (budget) | sampler decision for 1 mV, worst of 0.25 to 0.75 vdd | @@SD_TT ns | @@SD_SS ns | @@SD_FF ns | at most 50 | sampler |
+| (budget) | sampler kick on a 100 fF node | @@SK_TT mV | @@SK_SS mV | @@SK_FF mV | under 5 | sampler |
+| (budget) | DAC switch drop, share of the element, worst state | @@DS_TT % | @@DS_SS % | @@DS_FF % | at most 0.1 | dac_mismatch |
+
+The VCO pair figures of the schematic, before the layout (`signoff sim ... vco_pair --schematic`, same design), were a rest frequency of 4.50, 2.85 and 6.16 MHz, a loop gain of 1.040, 0.961 and 1.062, and a control delay of 41.9, 48.3 and 37.9 ns at tt, ss and ff. The extracted pair runs about 7% slower, because each ring node carries 6 to 10 fF of wiring. The rest frequency at ss is below the plan's 3 MHz on both, and `signoff/pending` lists it.
 
 ### Whole converter
 
-The whole converter runs on transistors with the logic in co-simulation (`benches/top_dc.tcl`, `benches/top_ramp.tcl`), and the loop works: at the typical corner it locked from reset at all five DC levels of the run below. Its runs are not yet reliable in ngspice, though. Some of them stop with a time step too small at a clock edge, at every corner, so the two whole-converter benches are kept out of the sign-off configuration, in `benches/whole.toml`, and their rows (ctrl_excursion, main_ramp, idd, dc_codes) stay open in `signoff/pending`. The note "Whole-converter runs stopping on their time step" in `doc/notes` tells what was tried.
+The whole converter runs on transistors with the logic in co-simulation (`benches/top_dc.tcl`, `benches/top_ramp.tcl`). Each DC level and each ramp segment is one ngspice process from a 1 us supply ramp, with reset released at 2.1 us, 16 settling samples and the recorded ones, all with the one option set of the whole-converter script (`reltol=5e-3 klu xtrtol=7 chgtol=1e-16`).
 
-The one complete set of five DC levels ran at the typical corner on the first VCO pair, before the NMOS starving lines got their own transconductor branch, with reset released at 12 us and reltol 5e-3 (`signoff sim signoff/huivcoadc.toml top_dc --corner tt_1p20V_27C`, when top_dc was still in that configuration):
+| Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit |
+|---|---|---|---|---|
+@@WHOLE
 
-| Figure | Value |
-|---|---|
-| mean code at -0.4, -0.2, 0, +0.2, +0.4 V | -95.25, -47.88, 0.00, 48.13, 96.03 |
-| ctrl_excursion_mv (limit 50) | 31.99 |
-| idd_ua (limit 150 at tt) | 100.65 |
-| offset_lsb, gain_error_pct | 0.00, -0.37 |
-| tap edges counted by the logic against the analog crossings | 145 of 145 and 152 of 152 |
-| settle_residue_lsb | 0.56 |
-| CPU time of one 36.5 us level | 1018 to 1090 s |
+The runs are `signoff sim signoff/huivcoadc.toml top_dc --corner CORNER` and `signoff sim signoff/huivcoadc.toml top_ramp --corner tt_1p20V_27C`, 19 ngspice processes side by side on 8 cores. The analysis time of each run is printed as `cpu_s_*`. Run alone, a typical level took 460 to 480 s. A level at reltol 1e-3 gave the same mean code within 0.07 LSB and the same control excursion within 0.01 mV (design review item W3).
 
-On the current design, with the tolerances of the convergence note, the fast corner completed all five levels with Gear integration (`signoff sim benches/whole.toml top_dc --corner ff_1p32V_105C`). Its mean codes were -95.69, -48.16, 0.00, 47.84 and 95.97, with ctrl_excursion_mv 11.24, idd_ua 152.36 (the row bounds the typical corner only), tap edges 164 of 164 and 167 of 167, and 770 to 790 CPU seconds for each 28.5 us level. At the slow corner four levels completed and the +0.2 V level stopped with both Gear and backward Euler. At the typical corner all five levels stopped, with Gear between 3.75 and 12.25 us and with backward Euler at 14.75 and 20.75 us. The ramp stopped at 3.75 us with Gear.
+The row dc_codes needs the model's codes, and kvco_match, sndr and the logic and flow rows need the real-number model and the logic flow, which are not built yet.
 
-The rows dc_codes, kvco_match, sndr and the logic and flow rows also need the real-number model and the logic flow, which are not built yet.
+### Mismatch
+
+With five mismatch samples, the 30 DAC elements spread by 0.094% (pooled sigma, against the 0.1% budget) and the samplers by 109 mV at the low ring crossing, about 1 ns of ring phase against 11 ns a phase state. `doc/mismatch.rst` has each sample. @@OFFSET
+
+### Layout
+
+The VCO pair is drawn by `layout/vco_pair.tcl` and measures 134.9 um by 96.2 um (12977 um2, `vco_pair.area_um2` of `signoff run signoff/vco_pair.toml`). That configuration shows zero DRC errors and an LVS match, and its planted fault, a via left out in every ring stage, is caught by LVS. The picture is `doc/vco_pair_layout.png`, and the note "vco_pair layout" describes the floorplan and the matching.
+
+### Corner crossings
+
+`make crossings` runs the shortest testbench of every block at the crossings of the specification's ranges, outside CI. `doc/crossings.rst` has the results. The VCO pair's loop gain leaves its budget at three crossings (0.59 at ff, 105 C and 1.08 V, where the transconductor pair drops into triode), the front-end noise is 53 uVrms there, and the sampler decides a 1 mV input with the wrong sign at ss, -40 C and 1.32 V. These are open in `signoff/pending`.
 
 ## Tools
 
@@ -64,14 +72,15 @@ The project needs these tools on the machine, as found on the chip image it is d
 | ngspice 45 with XSPICE and d_cosim | every simulation, and the logic in co-simulation |
 | Icarus Verilog 13 | the logic testbench and the co-simulated logic image |
 | xschem | netlists of the leaf cells |
+| Magic, Netgen and KLayout | the VCO pair layout, and the DRC, LVS and extraction that `signoff` runs |
 | Tcl 8.6 with tcllib | benches, measures and tests |
-| IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim devices and their models |
+| IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim devices, their models and Magic device generators |
 
-`.ci/run` installs the Debian packages it needs (make, tcl, tcllib) and stops if one of the tools above is missing. With the whole-converter benches out of the sign-off run, `bash .ci/run` in a fresh clone took 2 min 13 s of wall time and 5 min 33 s of user CPU on an otherwise idle machine with 8 cores, and 5 min 20 s of wall time while other simulations shared the machine.
+`.ci/run` installs the Debian packages it needs (make, tcl, tcllib) and stops if one of the tools above is missing. @@CI
 
 ## Getting started
 
-Run the whole converter on a full-scale ramp at the typical corner, the main job of the project (note that this run can still stop on its time step, see Results):
+Run the whole converter on a full-scale ramp at the typical corner, the main job of the project:
 
 ```
 make ramp
@@ -83,7 +92,16 @@ Run the tests (measurement code and the logic testbench):
 make test
 ```
 
-Both commands build what they need from source first: the netlists of the leaf cells from their xschem schematics and the co-simulated logic image. The ramp covers 76.5 us of circuit time, about 40 CPU minutes at the rate of the DC levels, and prints `inl_lsb` and the sixteen-sample means. `make dc` runs the five DC levels of the typical corner side by side.
+Both commands build what they need from source first: the netlists of the leaf cells from their xschem schematics, the VCO pair layout and the co-simulated logic image. The ramp runs as four segments side by side and prints `inl_lsb` and the sixteen-sample means. Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make dc` | the five DC levels of one corner side by side (`CORNER=ss_1p08V_m40C` picks another) |
+| `make blocks` | the block testbenches at one corner |
+| `make layout` | the VCO pair layout, into `build/layout/vco_pair.gds` |
+| `make crossings` | every block testbench at the corner crossings |
+| `make offset-mismatch` | the zero level at five mismatch samples |
+| `make noise-contributors` | the front-end noise by device, on the schematic of the VCO pair |
 
 ## Design
 
@@ -93,13 +111,13 @@ Both commands build what they need from source first: the netlists of the leaf c
 | dac_cell | xschem | vref vss sel out | two inverters on vref and ground driving one rppd element of 27 Rin, at vref while sel is high |
 | dac | SPICE | vref vss sel_p[14:0] sel_n[14:0] ctrl_p ctrl_n | 15 dac_cell a side, each its own instance |
 | bias_ref | xschem | vdd vss ibias | weak-inversion self-biased reference with start-up, 2 uA out |
-| vco_pair | xschem | vdd vss ibias ctrl_p ctrl_n ph_p[10:0] ph_n[10:0] tap_p tap_n | degenerated NMOS transconductor, starving-line mirrors, two 11-stage current-starved rings with 100 fF on every node, tap buffers |
+| vco_pair | xschem, drawn in Magic | vdd vss ibias ctrl_p ctrl_n ph_p[10:0] ph_n[10:0] tap_p tap_n | degenerated NMOS transconductor, starving-line mirrors, two 11-stage current-starved rings with 100 fF on every node, tap buffers |
 | sampler | xschem | vdd vss clk inp inn q | sense-amplifier flip-flop on two adjacent ring nodes |
 | clk_buf | xschem | vdd vss clk_in clk | clock buffer to 22 samplers and the logic |
 | adc_core | SPICE | vdd vss vref inp inn clk_in sel_p[14:0] sel_n[14:0] ph_q_p[10:0] ph_q_n[10:0] tap_p tap_n clk | every analog block, with estimated wire loads |
 | adc_logic | SystemVerilog | clk rst_n tap_p tap_n ph_p[10:0] ph_n[10:0] sel_p[14:0] sel_n[14:0] code[8:0] ovr | Gray tap counters, phase decoder, difference code, DAC drive, recombination |
 
-The ring phase is 22 times the count of a 5-bit Gray counter on the buffered tap plus the state decoded from the 11 samplers, modulo 704. The difference of the two ring phases is taken in ±352, saturated to 8 bits and split into the coarse code c (4 MSBs) and the remainder l. The P side of the DAC has 7 − c elements at vref and the N side 8 + c, and the output is y = v − l[n−1] + 8. While v is saturated the excess phase is discarded, so the loop relocks within a few samples after an over-range input. Full scale (±0.4 V) maps to y = ±96.
+The ring phase is 22 times the count of a 5-bit Gray counter on the buffered tap plus the state decoded from the 11 samplers, modulo 704. The difference of the two ring phases is taken in ±352, saturated to 8 bits and split into the coarse code c (4 MSBs) and the remainder l. The P side of the DAC has 7 − c elements at vref and the N side 8 + c, and the output is y = v − l[n−1] + 8. While v is saturated the excess phase is discarded, so the loop relocks within a few samples after an over-range input. The sampling domain leaves reset once both ring counters run, or four clock cycles after reset at the latest, because a full-scale input can stop one ring while the DAC still holds its reset code. Full scale (±0.4 V) maps to y = ±96.
 
 Where a document is cited, it is by title and section. The coarse-fine split and the pivotal counter follow "VCO-based ADC with a simplified DAC for non-linearity correction" (Electronics Letters, 2018), sections "Proposed architecture" and "Practical implementation example".
 
@@ -109,11 +127,12 @@ Where a document is cited, it is by title and section. The coarse-fine split and
 |---|---|
 | `xschem/` | leaf cell schematics, the sources of every leaf cell |
 | `spice/` | the SPICE levels above the leaf cells (dac, adc_core) |
+| `layout/` | the Magic script of the VCO pair and the script of its picture |
 | `rtl/` | adc_logic in SystemVerilog |
-| `benches/` | ngspice testbenches, the whole-converter scripts and their measures |
-| `tests/` | tests of the measures and the logic testbench |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | the project's table of design review findings and notes on design failures |
+| `benches/` | ngspice testbenches, the whole-converter scripts and their measures, and the configurations of the crossings and of the schematic-only testbenches |
+| `tests/` | tests of the measures, the logic testbench and the planted layout fault |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
+| `doc/` | the design review table, the crossings and mismatch results, the layout picture and notes on design failures |
 
 ## Open items
 
