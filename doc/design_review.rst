@@ -28,9 +28,12 @@ is still open.
        the DAC range.
      - Logic testbench (``make test-logic``): reset released at +/-FS, a
        -FS to +FS step, +/-1.5 FS and back to 0, +/-6, +/-7 and +/-7.5
-       coarse steps, each at loop gains 0.85, 1 and 1.15, all passing. The
+       coarse steps, each at loop gains 0.85, 1 and 1.15. The ring model of
+       the testbench stops when the drive starves it, as the transistor rings
+       do at full scale while the DAC holds its reset code; the sampling
+       domain then starts after four clock cycles without that ring. The
        top_dc levels at +/-FS start from reset on transistors and locked at
-       -95.25 and 96.03 in the complete typical-corner run.
+       -95.34 and 95.06 (tt), -95.69 and 95.91 (ss), -95.78 and 95.53 (ff).
    * - R2
      - Rising and falling counters released at a random tap phase disagree
        by one cycle, and a tap edge 0.2 ns after the clock selects a counter
@@ -51,11 +54,9 @@ is still open.
        each 32-sample record.
      - The bias settles within 1% in 1.6 us at the typical corner with its
        VCO pair load (bias_startup, 1.1 to 1.6 us over the corners), so the
-       whole-converter runs release reset at 4 us, 2.5 times later. top_dc
-       prints settle_residue_lsb and the CPU time of each level: 0.56 LSB
-       and 1018 to 1090 s a level in the one complete typical-corner run
-       (first VCO pair, reset at 12 us). Open in sign-off while the
-       whole-converter runs stop on their time step.
+       whole-converter runs release reset at 2.1 us. top_dc prints
+       settle_residue_lsb (1.56, 0.44 and 1.56 LSB at tt, ss and ff) and the
+       analysis time of each level.
    * - R4
      - Five whole circuits in one deck would share one Icarus instance, and
        would cost 70 to 110 CPU minutes in one process.
@@ -63,16 +64,16 @@ is still open.
      - One ngspice process with one co-simulated logic instance per level,
        the five levels of a corner run side by side.
      - top_dc runs five processes side by side and prints cpu_s for each
-       level. A level takes about 18 CPU minutes against the plan's 8
-       (signoff/pending).
+       level. A 26 us level takes 460 to 480 s with few other runs on the machine, about 11 minutes
+       at the plan's 36 us against its 8 (signoff/pending).
    * - R5
      - A slow tap edge passes the bridge's unknown band and reaches the
        logic as 0, x, 1, so a counter counts twice (22 LSB each time).
      - risk to dc_codes
      - One bridge threshold at vdd/2 (in_low equal to in_high).
      - top_dc counts the tap edges seen by the logic against the analog
-       crossings of the same run (tap_edge_mismatch): 145 of 145 and 152 of
-       152 in the complete typical-corner run, no mismatch.
+       crossings of the same run (tap_edge_mismatch): no mismatch at any
+       corner (102 of 102 on each ring at tt).
    * - R6
      - Noise taken at the ring-feed bias lines misses the drain noise of the
        transistors that feed the rings.
@@ -83,16 +84,18 @@ is still open.
        each ring's two starving gate lines (vbn minus vbp, P ring minus N
        ring), which carries the drain noise of the feed diodes and of every
        mirror ahead of them, and refers it to the input through the same
-       path. It prints the main contributors and the input resistor and DAC
-       element noise. vn_uvrms is 29.8, 26.4 and 34.1 uVrms at tt, ss and ff
-       (``signoff sim signoff/huivcoadc.toml noise``).
+       path. vn_uvrms is 30.1, 26.7 and 34.5 uVrms at tt, ss and ff with the
+       extracted VCO pair (``signoff sim signoff/huivcoadc.toml noise``). The
+       main contributors by device are printed on the schematic by
+       ``make noise-contributors``.
    * - R7
      - The output cancels the truncated remainder only at a loop gain of 1.
        At 0.7 the noise-free SQNR drops to 73 dB.
      - risk to sndr_stretch
      - Loop gain designed within 0.85 to 1.15 at every corner.
      - The VCO pair testbench prints loop_gain_b from one coarse step on the
-       real input resistors and DAC: 1.039, 0.959 and 1.061 at tt, ss and ff.
+       real input resistors and DAC: 0.988, 0.907 and 1.013 at tt, ss and ff
+       on the extracted layout.
        The model's SNDR run that prints b for every mismatch sample is not
        built yet (signoff/pending).
    * - R8
@@ -104,11 +107,9 @@ is still open.
        wide.
      - The VCO pair testbench prints ctrl_delay_ns, from a DAC select edge
        until both starving lines settle within 5%: 42.1, 48.5 and 38.0 ns at
-       tt, ss and ff. top_dc prints ctrl_excursion_mv at +/-FS: 31.99 mV in
-       the complete typical-corner run on the first VCO pair and 11.24 mV in
-       the complete fast-corner run of the current design. The row is
-       open in sign-off while the whole-converter runs stop on their time
-       step.
+       tt, ss and ff on the schematic, 42.8, 49.0 and 39.7 ns on the
+       extracted layout. top_dc prints ctrl_excursion_mv at +/-FS: 32.84,
+       11.27 and 11.46 mV at tt, ss and ff.
    * - R9
      - A sampler input of 1 um kicks a 38 fF ring node by 16 mV, and one of
        0.15 um cannot decide within 5 ns at ss and -40 C.
@@ -118,8 +119,8 @@ is still open.
      - The sampler testbench drives 22 samplers from the clock buffer and
        measures a 1 mV decision after a large decision of the opposite sign at
        common modes from 0.25 to 0.75 vdd, with each input node 100 fF behind
-       100 kOhm. The slowest decision is 10.5 ns (ss, 0.25 vdd) and the
-       largest kick 4.45 mV (ff). Every ring node carries a 108 fF MIM
+       100 kOhm. The slowest decision is 15.0 ns (ss, 0.25 vdd) and the
+       largest kick 4.31 mV (ff), with the estimated wire loads. Every ring node carries a 108 fF MIM
        capacitor.
 
 Second review of the plan
@@ -194,7 +195,15 @@ cases below were found, and each is closed or listed in ``signoff/pending``.
        on their time step). The clock pin edge is written as ten
        breakpoint segments, so no step across it exceeds about 40 ps. One
        option set, no retries.
-     - W1_COVER
+     - The 15 DC levels (five levels at each of the three corners) and the
+       four ramp segments at the typical corner ran with no time-step stop
+       (``signoff sim signoff/huivcoadc.toml top_dc`` at each corner and
+       ``top_ramp`` at tt). The -0.4 V deck without XSPICE devices that
+       stopped at 2.25059 us and the d_cosim deck that stopped at 3.75057 us
+       run past those points with the segmented edges. A slow-corner level
+       that still stopped 8 ns after a rising edge, with segments only on
+       the edge itself, ran through once the decision window had its
+       breakpoints too.
    * - W2
      - top_dc and top_ramp sit outside the sign-off run, so main_ramp,
        ctrl_excursion and idd are not judged in CI.
@@ -202,13 +211,20 @@ cases below were found, and each is closed or listed in ``signoff/pending``.
      - Both benches are back in the sign-off configuration. Reset is
        released at 2.1 us, the ramp runs as four 32-sample segments side by
        side, each from reset with 16 samples of its own settling.
-     - W2_COVER
+     - ``signoff run signoff/huivcoadc.toml`` judges main_ramp (0.716 LSB at
+       tt), idd (108.56 uA at tt) and ctrl_excursion (32.84, 11.27 and
+       11.46 mV at tt, ss and ff), each met in the ``signoff sim`` runs of the
+       same benches. Each run prints its analysis time and ngspice's counts
+       of time points and iterations.
    * - W3
      - The whole-converter decks run at reltol 5e-3 while the blocks run at
        1e-4.
      - risk to every whole-converter figure
      - A level is compared with a run at reltol 1e-3.
-     - W3_COVER
+     - The 0 and +0.4 V levels at tt, run again at reltol 1e-3: mean codes
+       0.000 and 96.094 against 0.000 and 96.031, control excursion 11.13 mV
+       in both (within 0.07 LSB and 0.01 mV), at 1868 and 1881 s of analysis
+       time against 461 and 473 s.
    * - W4
      - Leaf schematics were written by a script, so they could not be
        opened and edited as the sources of the design.
@@ -223,4 +239,5 @@ cases below were found, and each is closed or listed in ``signoff/pending``.
      - The sampler's and the clock buffer's internal nets carry 0.1 fF per
        um of estimated route (10 um a sampler net, 20 um a buffer stage),
        marked as estimates in the schematics.
-     - Every whole-converter and sampler run below includes them.
+     - Every whole-converter, sampler and clock buffer run since includes
+       them.

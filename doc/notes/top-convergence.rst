@@ -53,23 +53,41 @@ the stop.
 Fix
 ---
 
-The clock pin source is a PWL whose every 1 ns edge is written as ten
-straight segments (``top::clock_points`` in the whole-converter script).
-Each corner is a breakpoint, and ngspice starts the step after a breakpoint
-at a tenth of the next interval, so no step across an edge exceeds about
-40 ps while the buffer and the samplers switch. The edge itself is still a
-1 ns linear ramp through 1 kOhm. A smooth clock source without breakpoints,
-tried earlier, made the stops more frequent, as this cause predicts.
+The clock pin source is a PWL whose every 1 ns edge is written as five
+straight segments, and whose high level carries a corner every 0.4 ns for
+16 ns after each rising edge, through the samplers' decision window
+(``top::clock_points`` in the whole-converter script). Each corner is a
+breakpoint, and ngspice starts the step after a breakpoint at a tenth of the
+next interval, so no step across an edge exceeds about 100 ps and no step
+in the decision window about 200 ps. The edge itself is still a 1 ns linear
+ramp through 1 kOhm. A smooth clock source without breakpoints, tried
+earlier, made the stops more frequent, as this cause predicts.
+
+The decision window was added after a first version with segments on the
+edges alone. With it all 15 levels at tt and ff and four at ss ran, but the
++0.2 V level at ss stopped at 20.7582 us, 8.2 ns after a rising edge, where
+a slow sampler decision had let the step grow to the 2 ns maximum. The same
+deck with the window breakpoints ran to the end (479 s).
 
 Every whole-converter run uses one option set, stated once in the script
 (``reltol=5e-3 klu xtrtol=7 chgtol=1e-16``). The retries with other
-settings and the 10 GOhm node shunt are gone.
+settings and the 10 GOhm node shunt are gone. The clock buffer and sampler
+testbenches have the same segmented edges.
 
 Runs
 ----
 
-The shortest deck ran past its stop to 8 us (92 CPU seconds), and the
-committed -0.4 V level with the logic in d_cosim, which had stopped at
-3.75 us, ran to 14 us (190 CPU seconds), both with the segmented edge.
-The results of the whole-converter benches with this fix are in the
-README's tables, each with the run that made it.
+- The shortest deck ran past its stop to 8 us, and the committed -0.4 V level
+  with the logic in d_cosim, which stopped at 3.75057 us when rerun here,
+  ran to 14 us, both with segmented edges.
+- ``signoff sim signoff/huivcoadc.toml top_dc`` at tt, ss and ff and
+  ``top_ramp`` at tt, 19 ngspice processes side by side: every level and
+  every ramp segment ran to the end with no time-step stop. The README has
+  their figures.
+- The clk_buf testbench stopped the same way at the crossing of ss MOS,
+  -40 C and 1.32 V, and runs with the segmented edges (note "clk_buf
+  crossings: time step at the first clock edge").
+
+A Newton failure elsewhere would still be fatal, because the cause in
+ngspice's OSDI restart is not removed. The breakpoints keep the step short
+where the circuit switches fastest, which is where every stop was found.

@@ -27,14 +27,14 @@ The VCO pair is simulated from its drawn and extracted layout in every bench (ca
 | Row or budget | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit | Run |
 |---|---|---|---|---|---|---|
 | noise | input-referred noise, 1 Hz to 10 kHz (.noise estimate) | 30.1 uVrms | 26.7 uVrms | 34.5 uVrms | at most 40 | noise |
-| startup | bias within 1% after a 1 us supply ramp, VCO pair as load | @@SETTLE_TT us | @@SETTLE_SS us | @@SETTLE_FF us | at most 20 | bias_startup |
-| (own rows) | bias current after a 1 us ramp, a 1 ms ramp and a release from zero current | @@IB_TT uA | @@IB_SS uA | @@IB_FF uA | 1.2 to 3.3 | bias_startup |
-| (budget) | loop gain b for one coarse step | @@B_TT | @@B_SS | @@B_FF | 0.85 to 1.15 | vco_pair |
-| (budget) | control path from a DAC edge to the ring current | @@D_TT ns | @@D_SS ns | @@D_FF ns | at most 50 | vco_pair |
-| (budget) | ring rest frequency | @@F_TT MHz | @@F_SS MHz | @@F_FF MHz | 3 to 6 | vco_pair |
-| (budget) | sampler decision for 1 mV, worst of 0.25 to 0.75 vdd | @@SD_TT ns | @@SD_SS ns | @@SD_FF ns | at most 50 | sampler |
-| (budget) | sampler kick on a 100 fF node | @@SK_TT mV | @@SK_SS mV | @@SK_FF mV | under 5 | sampler |
-| (budget) | DAC switch drop, share of the element, worst state | @@DS_TT % | @@DS_SS % | @@DS_FF % | at most 0.1 | dac_mismatch |
+| startup | bias within 1% after a 1 us supply ramp, VCO pair as load | 1.62 us | 1.36 us | 1.14 us | at most 20 | bias_startup |
+| (own rows) | bias current after a 1 us ramp, a 1 ms ramp and a release from zero current | 2.04 uA | 1.42 uA | 2.67 uA | 1.2 to 3.3 | bias_startup |
+| (budget) | loop gain b for one coarse step | 0.988 | 0.907 | 1.013 | 0.85 to 1.15 | vco_pair |
+| (budget) | control path from a DAC edge to the ring current | 42.8 ns | 49.0 ns | 39.7 ns | at most 50 | vco_pair |
+| (budget) | ring rest frequency | 4.19 MHz | 2.66 MHz | 5.71 MHz | 3 to 6 | vco_pair |
+| (budget) | sampler decision for 1 mV, worst of 0.25 to 0.75 vdd | 7.47 ns | 14.96 ns | 5.59 ns | at most 50 | sampler |
+| (budget) | sampler kick on a 100 fF node | 3.26 mV | 2.43 mV | 4.31 mV | under 5 | sampler |
+| (budget) | DAC switch drop, share of the element, worst state | 0.073 % | 0.080 % | 0.065 % | at most 0.1 | dac_mismatch |
 
 The VCO pair figures of the schematic, before the layout (`signoff sim ... vco_pair --schematic`, same design), were a rest frequency of 4.50, 2.85 and 6.16 MHz, a loop gain of 1.040, 0.961 and 1.062, and a control delay of 41.9, 48.3 and 37.9 ns at tt, ss and ff. The extracted pair runs about 7% slower, because each ring node carries 6 to 10 fF of wiring. The rest frequency at ss is below the plan's 3 MHz on both, and `signoff/pending` lists it.
 
@@ -44,15 +44,22 @@ The whole converter runs on transistors with the logic in co-simulation (`benche
 
 | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit |
 |---|---|---|---|---|
-@@WHOLE
+| mean code at -0.4, -0.2, 0, +0.2, +0.4 V | -95.34, -47.81, 0, 47.78, 95.06 | -95.69, -47.81, 0, 47.84, 95.91 | -95.78, -48.06, 0, 48.03, 95.53 | |
+| ctrl_excursion_mv | 32.84 | 11.27 | 11.46 | at most 50 |
+| idd_ua | 108.56 | 71.42 | 151.27 | at most 150 at tt |
+| offset_lsb, gain_error_pct | 0, -0.83 | 0, -0.21 | 0, -0.36 | reported |
+| tap edges counted by the logic against the analog crossings | 102 of 102, 102 of 102 | 66 of 66, 67 of 67 | 142 of 142, 143 of 143 | |
+| settle_residue_lsb | 1.56 | 0.44 | 1.56 | |
+| main_ramp: inl_lsb of the 16-sample means (span 166.12 LSB) | 0.716 | | | at most 2 |
+| analysis time of each level or ramp segment, 19 runs side by side | 1692 to 1722 s | 1612 to 1648 s | 1718 to 1735 s | |
 
-The runs are `signoff sim signoff/huivcoadc.toml top_dc --corner CORNER` and `signoff sim signoff/huivcoadc.toml top_ramp --corner tt_1p20V_27C`, 19 ngspice processes side by side on 8 cores. The analysis time of each run is printed as `cpu_s_*`. Run alone, a typical level took 460 to 480 s. A level at reltol 1e-3 gave the same mean code within 0.07 LSB and the same control excursion within 0.01 mV (design review item W3).
+The runs are `signoff sim signoff/huivcoadc.toml top_dc --corner CORNER` and `signoff sim signoff/huivcoadc.toml top_ramp --corner tt_1p20V_27C`, 19 ngspice processes side by side on 8 cores. The analysis time of each run is printed as `cpu_s_*`. With few other runs on the machine, a level took 460 to 480 s at tt and ss. A level at reltol 1e-3 gave the same mean code within 0.07 LSB and the same control excursion within 0.01 mV (design review item W3).
 
 The row dc_codes needs the model's codes, and kvco_match, sndr and the logic and flow rows need the real-number model and the logic flow, which are not built yet.
 
 ### Mismatch
 
-With five mismatch samples, the 30 DAC elements spread by 0.094% (pooled sigma, against the 0.1% budget) and the samplers by 109 mV at the low ring crossing, about 1 ns of ring phase against 11 ns a phase state. `doc/mismatch.rst` has each sample. @@OFFSET
+With five mismatch samples, the 30 DAC elements spread by 0.094% (pooled sigma, against the 0.1% budget) and the samplers by 109 mV at the low ring crossing, about 1 ns of ring phase against 11 ns a phase state. `doc/mismatch.rst` has each sample.
 
 ### Layout
 
