@@ -304,3 +304,26 @@ Against the budgets:
 
 Note that the low crossing (0.18 to 0.2 vdd) lies below 0.25 vdd, the lowest
 common mode that the sampler testbench checks for its 1 mV decision.
+
+Converter offset
+----------------
+
+The offset of the whole converter is the mean code of the zero level of
+``top_dc`` on transistors with the logic in co-simulation, 32 recorded
+samples after 16 settling ones, with the VCO pair extracted. ``make
+offset-mismatch`` runs that level alone at the typical corner, nominal and
+at five mismatch samples.
+
+======  ===========
+Sample  offset_lsb
+======  ===========
+none    0.000
+1       0.875
+2       0.031
+3       0.219
+4       -1.062
+5       -0.281
+======  ===========
+
+The sigma over the five samples is 0.71 LSB, about 3.0 mV at the input
+(4.17 mV an LSB). The untrimmed offset row reports it without a limit.

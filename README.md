@@ -59,7 +59,7 @@ The row dc_codes needs the model's codes, and kvco_match, sndr and the logic and
 
 ### Mismatch
 
-With five mismatch samples, the 30 DAC elements spread by 0.094% (pooled sigma, against the 0.1% budget) and the samplers by 109 mV at the low ring crossing, about 1 ns of ring phase against 11 ns a phase state. `doc/mismatch.rst` has each sample.
+With five mismatch samples, the 30 DAC elements spread by 0.094% (pooled sigma, against the 0.1% budget) and the samplers by 109 mV at the low ring crossing, about 1 ns of ring phase against 11 ns a phase state. At the zero level of the whole converter (`make offset-mismatch`, typical corner) the five samples gave offsets of 0.875, 0.031, 0.219, -1.062 and -0.281 LSB, a sigma of 0.71 LSB (3.0 mV at the input), against 0 without mismatch. `doc/mismatch.rst` has each sample.
 
 ### Layout
 
