@@ -22,7 +22,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The project
 
 ## Results
 
-The VCO pair is simulated from its drawn and extracted layout in every bench (capacitance only, `signoff extract`), and the other blocks from their schematics with estimated wire loads. Each figure names the testbench run that made it: `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the committed design, the same benches that `signoff run` judges in CI.
+The VCO pair is simulated from its drawn and extracted layout in every bench (capacitance only, `signoff extract`), and the other blocks from their schematics with estimated wire loads. Each figure names the testbench run that made it: `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the committed design. The rows gave the same figures in `signoff run signoff/huivcoadc.toml` of the CI run below. The budget benches (vco_pair, sampler, clk_buf, dac_mismatch, sampler_offset) hold no row, so `signoff run` skips them and their figures come from `signoff sim` alone.
 
 | Row or budget | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The project needs these tools on the machine, as found on the chip image it is d
 | Tcl 8.6 with tcllib | benches, measures and tests |
 | IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim devices, their models and Magic device generators |
 
-`.ci/run` installs the Debian packages it needs (make, tcl, tcllib) and stops if one of the tools above is missing. @@CI
+`.ci/run` installs the Debian packages it needs (make, tcl, tcllib) and stops if one of the tools above is missing. `bash .ci/run` in a fresh clone of commit 149e1d5, with nothing else running on the 8-core machine, took 30 min 1 s of wall time. The sign-off of the converter took 29.5 minutes of it, most of which are the 15 DC levels and 4 ramp segments running side by side, and the sign-off of the drawn VCO pair (DRC, LVS, extraction and the planted fault) well under a minute.
 
 ## Getting started
 
