@@ -111,7 +111,7 @@ pair, the sampler and the DAC are still open and listed in
      - meets
      - meets
      - meets
-     - switch share 0.101 % in 3 of 5 samples
+     - meets (0.081 % with the 10u switch)
 
 The ``noise`` testbench did not complete on the extracted VCO pair, at the
 four crossings and at ``tt_1p20V_27C`` of the sign-off configuration,
@@ -525,39 +525,39 @@ samples (140 degrees of freedom). Shares and errors are in percent.
      -
      -
    * - ``ss_1p32V_m40C``
-     - 0.080
+     - 0.064
      - 0.059
-     - 0.083
+     - 0.066
      - 0.094
      - 0.321
      - meets
    * - ``ff_1p08V_105C``
-     - 0.065
-     - 0.065
-     - 0.070
+     - 0.052
+     - 0.066
+     - 0.069
      - 0.094
      - 0.322
      - meets
    * - ``ff_1p32V_105C_passives_wcs``
-     - 0.053
+     - 0.043
      - 0.054
      - 0.057
      - 0.094
      - 0.322
      - meets
    * - ``ss_1p08V_m40C_passives_bcs``
-     - 0.097
+     - 0.078
      - 0.073
-     - 0.101
+     - 0.081
      - 0.094
      - 0.321
-     - switch share missed
+     - meets
 
 The element errors agree with those of the sign-off corners to within
 0.002 %,
 because the rppd mismatch does not follow the corner. The switch share is
-largest where the switch is slow and the element is short. At
-``ss_1p08V_m40C_passives_bcs`` the element is 474 kOhm against 580 kOhm at
-the sign-off slow corner, and the PMOS share reaches 0.1008 %, 0.1004 % and
-0.1006 % in samples 1, 3 and 4. The note "dac crossings: switch share with
-the bcs rppd" gives the proposed fix.
+largest where the switch is slow and the element is short, at
+``ss_1p08V_m40C_passives_bcs`` (474 kOhm against 580 kOhm at the sign-off
+slow corner). With the first 8u PMOS it reached 0.1008 % there, and the
+switch is now 10u wide, as the note "dac crossings: switch share with the bcs
+rppd" tells. The table shows the 10u switch.

@@ -89,9 +89,13 @@ wide), which also puts four times the element capacitance on the control
 nodes, where the control path at ss already takes 48.3 ns of its 50 ns.
 
 The switch budget (0.1% of the element in either state) is met at every
-corner: the largest share over the five samples is 0.077% at tt and 0.083%
-at ss_1p08V_m40C, and 0.073%, 0.080% and 0.065% at tt, ss and ff without
-mismatch. The note "dac switch resistance" tells how the switches got there.
+corner with the 10u switch: the largest share over the five samples is
+0.062% at tt and 0.066% at ss_1p08V_m40C, and without mismatch the worst
+state gives 0.058%, 0.064% and 0.066% at tt, ss and ff. The notes "dac switch
+resistance" and "dac crossings: switch share with the bcs rppd" tell how the
+switches got there. The element tables below were taken with the earlier 8u
+switch, and the rerun with 10u gives the same errors to the third decimal
+(sample 1 of tt, every element) and the same pooled sigma of 0.094%.
 
 The mean element resistance with its switch is 532.06 kOhm high and 531.97
 kOhm low at tt_1p20V_27C, 579.68 and 579.56 kOhm at ss_1p08V_m40C, and

@@ -10,19 +10,19 @@ C {devices/ipin.sym} -100 -160 0 0 {name=p1 lab=vref}
 C {devices/ipin.sym} -100 -140 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -100 -120 0 0 {name=p3 lab=sel}
 C {devices/iopin.sym} -100 -100 0 0 {name=p4 lab=out}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -100 0 0 {name=M1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {scaled with the switch, so selb keeps its edge} 130 -140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 120 -130 0 0 {name=l1 lab=vref}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=sel}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=l3 lab=selb}
 C {devices/lab_pin.sym} 120 -100 0 0 {name=l4 lab=vref}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l5 lab=selb}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l6 lab=sel}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {8u: on-resistance under 0.1% of the element from 0.9 V gate drive at every corner} 330 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=M3 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10u: on-resistance under 0.1% of the element from 0.9 V gate drive, also with ss MOS and bcs rppd} 330 -140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -130 0 0 {name=l9 lab=vref}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l10 lab=selb}
 C {devices/lab_pin.sym} 320 -70 0 0 {name=l11 lab=drive}

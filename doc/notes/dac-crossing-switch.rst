@@ -19,20 +19,29 @@ switch resistance over the element resistance, and the bcs rppd makes the
 element 474 kOhm instead of 580 kOhm at ``ss_1p08V_m40C``. The share grows
 by the same factor of 1.22 (0.080 % at the sign-off slow corner).
 
-Proposed fix
-------------
+Fix
+---
 
-Widen the PMOS of the output inverter from 8u to 10u. That leaves about
-20 % margin at this crossing, if the share falls with the width as it did
-in the resize recorded in the note "dac switch resistance". The first
-inverter and the control delay of the ``vco_pair`` testbench at the slow
-corners must be checked again, because the larger gate loads selb.
+The PMOS of the output inverter is 10u wide instead of 8u. The first
+inverter grew by the same factor (1.4u and 0.7u) so that the edge on selb
+keeps its speed. The NMOS and the resistor are unchanged.
 
-The fix is not applied, and this crossing misses the switch budget by
-0.001 %.
+Largest share over the 30 elements, in percent of the element, from
+``signoff sim benches/crossings.toml dac_mismatch --corner CORNER`` and
+``signoff sim signoff/huivcoadc.toml dac_mismatch --corner CORNER`` without
+mismatch, and with ``--samples 5`` at the crossing:
 
-Runs
-----
+================================  ===========  ==========  ================
+Corner                            PMOS (high)  NMOS (low)  5 samples, worst
+================================  ===========  ==========  ================
+``tt_1p20V_27C``                  0.058        0.057
+``ss_1p08V_m40C``                 0.064        0.059
+``ff_1p32V_105C``                 0.052        0.066
+``ss_1p08V_m40C_passives_bcs``    0.078        0.073       0.081
+================================  ===========  ==========  ================
 
-``signoff sim benches/crossings.toml dac_mismatch --corner
-ss_1p08V_m40C_passives_bcs``, with and without ``--samples 5``.
+The larger gates load selb, which starts the control path of the VCO pair.
+``signoff sim signoff/huivcoadc.toml vco_pair --corner ss_1p08V_m40C`` gave a
+control delay of 48.98 ns with the 10u switch (49.0 ns with 8u), and the
+crossing ``ss_1p32V_m40C`` 48.57 ns (48.6 ns), so the edge on selb is not
+what sets that delay.

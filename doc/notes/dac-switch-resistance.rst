@@ -67,3 +67,6 @@ ss_1p08V_m40C  48.54               48.29          0.9595        0.9606
 
 With the wider switches and the old first inverter the delay at ss was
 48.69 ns, which is why the first inverter was scaled as well.
+
+The PMOS was widened again to 10u for the crossing with ss MOS and bcs rppd
+(note "dac crossings: switch share with the bcs rppd").

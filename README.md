@@ -34,7 +34,7 @@ The VCO pair is simulated from its drawn and extracted layout in every bench (ca
 | (budget) | ring rest frequency | 4.19 MHz | 2.66 MHz | 5.71 MHz | 3 to 6 | vco_pair |
 | (budget) | sampler decision for 1 mV, worst of 0.25 to 0.75 vdd | 7.47 ns | 14.96 ns | 5.59 ns | at most 50 | sampler |
 | (budget) | sampler kick on a 100 fF node | 3.26 mV | 2.43 mV | 4.31 mV | under 5 | sampler |
-| (budget) | DAC switch drop, share of the element, worst state | 0.073 % | 0.080 % | 0.065 % | at most 0.1 | dac_mismatch |
+| (budget) | DAC switch drop, share of the element, worst state | 0.058 % | 0.064 % | 0.066 % | at most 0.1 | dac_mismatch |
 
 The VCO pair figures of the schematic, before the layout (`signoff sim ... vco_pair --schematic`, same design), were a rest frequency of 4.50, 2.85 and 6.16 MHz, a loop gain of 1.040, 0.961 and 1.062, and a control delay of 41.9, 48.3 and 37.9 ns at tt, ss and ff. The extracted pair runs about 7% slower, because each ring node carries 6 to 10 fF of wiring. The rest frequency at ss is below the plan's 3 MHz on both, and `signoff/pending` lists it.
 
