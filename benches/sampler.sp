@@ -1,4 +1,4 @@
-sampler decision, kick, hold and current at five common modes on loaded ring-node models
+sampler decision, kick, hold and current at six common modes on loaded ring-node models
 
 .param step=1m preset=100m
 
@@ -44,7 +44,10 @@ vinp source_p 0 pwl(0n {0.5*vdd-preset/2} 550n {0.5*vdd-preset/2} 551n {0.5*vdd+
 + 7551n {0.25*vdd-preset/2} 8050n {0.25*vdd-preset/2} 8051n {0.25*vdd+step/2}
 + 8550n {0.25*vdd+step/2} 8551n {0.75*vdd+preset/2} 9050n {0.75*vdd+preset/2}
 + 9051n {0.75*vdd-step/2} 9550n {0.75*vdd-step/2} 9551n {0.75*vdd-preset/2}
-+ 10050n {0.75*vdd-preset/2} 10051n {0.75*vdd+step/2} 10550n {0.75*vdd+step/2})
++ 10050n {0.75*vdd-preset/2} 10051n {0.75*vdd+step/2} 10550n {0.75*vdd+step/2}
++ 10551n {0.2*vdd+preset/2} 11050n {0.2*vdd+preset/2} 11051n {0.2*vdd-step/2}
++ 11550n {0.2*vdd-step/2} 11551n {0.2*vdd-preset/2} 12050n {0.2*vdd-preset/2}
++ 12051n {0.2*vdd+step/2} 12550n {0.2*vdd+step/2})
 vinn source_n 0 pwl(0n {0.5*vdd+preset/2} 550n {0.5*vdd+preset/2} 551n {0.5*vdd-preset/2}
 + 1050n {0.5*vdd-preset/2} 1051n {0.5*vdd+step/2} 1550n {0.5*vdd+step/2}
 + 1551n {0.5*vdd+preset/2} 2050n {0.5*vdd+preset/2} 2051n {0.5*vdd-step/2}
@@ -58,7 +61,10 @@ vinn source_n 0 pwl(0n {0.5*vdd+preset/2} 550n {0.5*vdd+preset/2} 551n {0.5*vdd-
 + 7551n {0.25*vdd+preset/2} 8050n {0.25*vdd+preset/2} 8051n {0.25*vdd-step/2}
 + 8550n {0.25*vdd-step/2} 8551n {0.75*vdd-preset/2} 9050n {0.75*vdd-preset/2}
 + 9051n {0.75*vdd+step/2} 9550n {0.75*vdd+step/2} 9551n {0.75*vdd+preset/2}
-+ 10050n {0.75*vdd+preset/2} 10051n {0.75*vdd-step/2} 10550n {0.75*vdd-step/2})
++ 10050n {0.75*vdd+preset/2} 10051n {0.75*vdd-step/2} 10550n {0.75*vdd-step/2}
++ 10551n {0.2*vdd-preset/2} 11050n {0.2*vdd-preset/2} 11051n {0.2*vdd+step/2}
++ 11550n {0.2*vdd+step/2} 11551n {0.2*vdd+preset/2} 12050n {0.2*vdd+preset/2}
++ 12051n {0.2*vdd-step/2} 12550n {0.2*vdd-step/2})
 xrp source_p inp 0 rppd w=0.5u l=192u m=1 b=0
 xrn source_n inn 0 rppd w=0.5u l=192u m=1 b=0
 xcp inp 0 cap_cmim w=8u l=8u m=1
@@ -96,12 +102,12 @@ xs21 vdd 0 clk other_p other_n other_q21 sampler
 .control
 set num_threads=1
 save clk q inp inn half_vdd i(vdut)
-tran 0.05n 10700n 0 1n
+tran 0.05n 12700n 0 1n
 
 * list the 1 mV cycles with their expected q and common mode
-compose test_cycle values 2 4 6 8 10 12 14 16 18 20
-compose test_high values 0 1 0 1 0 1 0 1 0 1
-compose test_cm values 0.5 0.5 0.35 0.35 0.65 0.65 0.25 0.25 0.75 0.75
+compose test_cycle values 2 4 6 8 10 12 14 16 18 20 22 24
+compose test_high values 0 1 0 1 0 1 0 1 0 1 0 1
+compose test_cm values 0.5 0.5 0.35 0.35 0.65 0.65 0.25 0.25 0.75 0.75 0.2 0.2
 let half = v(half_vdd)[0]
 let ntest = length(test_cycle)
 let decision = vector(ntest) * 0 + 1e-6
@@ -176,8 +182,8 @@ echo "decision_ns = $&decision_ns"
 let kick_mv = 1000 * vecmax(kick)
 echo "kick_mv = $&kick_mv"
 
-* current of one sampler over the 20 measured periods, and of all 22
-meas tran dut_current avg i(vdut) from=450n to=10450n
+* current of one sampler over the 24 measured periods, and of all 22
+meas tran dut_current avg i(vdut) from=450n to=12450n
 let sampler_iavg_ua = 1e6 * dut_current
 let samplers_iavg_ua = 22 * sampler_iavg_ua
 echo "sampler_iavg_ua = $&sampler_iavg_ua"

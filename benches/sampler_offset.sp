@@ -6,14 +6,28 @@
 vsupply vdd 0 pwl(0 0 100n {vdd})
 
 * clock through 1 kOhm with 1 ns edges, rising at 200n + m * 500n
-vclock clock_source 0 pulse(0 {vdd} 200n 1n 1n 249n 500n)
+* The edges are written as segments and the high level carries a corner
+* every 0.4 ns through the decision window, so the time step stays short
+* while the sampler switches. With a single pulse edge a run stopped with
+* a time step too small at a clock edge.
+vclock clock_source 0 pwl(
++ 0 0  200n 0  200.2n {0.2*vdd}  200.4n {0.4*vdd}  200.6n {0.6*vdd}  200.8n {0.8*vdd}
++ 201n {vdd}  201.4n {vdd}  201.8n {vdd}  202.2n {vdd}  202.6n {vdd}  203.0n {vdd}
++ 203.4n {vdd}  203.8n {vdd}  204.2n {vdd}  204.6n {vdd}  205.0n {vdd}  205.4n {vdd}
++ 205.8n {vdd}  206.2n {vdd}  206.6n {vdd}  207.0n {vdd}  207.4n {vdd}  207.8n {vdd}
++ 208.2n {vdd}  208.6n {vdd}  209.0n {vdd}  209.4n {vdd}  209.8n {vdd}  210.2n {vdd}
++ 210.6n {vdd}  211.0n {vdd}  211.4n {vdd}  211.8n {vdd}  212.2n {vdd}  212.6n {vdd}
++ 213.0n {vdd}  213.4n {vdd}  213.8n {vdd}  214.2n {vdd}  214.6n {vdd}  215.0n {vdd}
++ 215.4n {vdd}  215.8n {vdd}  216.2n {vdd}  216.6n {vdd}  217.0n {vdd}  450n {vdd}
++ 450.2n {0.8*vdd}  450.4n {0.6*vdd}  450.6n {0.4*vdd}  450.8n {0.2*vdd}  451n 0  700n 0
++ ) r=200n
 rclock clock_source clk_in 1k
 xbuffer vdd 0 clk_in clk clk_buf
 xwire clk 0 cap_cmim w=8u l=8u m=1
 
 * The other 21 samplers are replaced by a capacitor that gives the same clock
-* edge (79 ps against 77 ps rising), which cuts the run time by an order.
-xload clk 0 cap_cmim w=5.5u l=5.5u m=1
+* edge (74 ps against 73 ps rising), which cuts the run time by an order.
+xload clk 0 cap_cmim w=4.5u l=4.5u m=1
 
 * The difference steps up by step once a cycle for levels cycles and then back
 * down, centred on centre. Each level is set 125 ns before its clock edge, in

@@ -37,34 +37,36 @@ xvco vdd_dut 0 ibias ctrl_p ctrl_n
 + nn10 nn9 nn8 nn7 nn6 nn5 nn4 nn3 nn2 nn1 nn0
 + tap_p tap_n vco_pair
 
-* Sampler stand-in until the sampler is placed here: every ring node is the
-* inp of one sampler and the inn of the next, two 0.15u/0.5u input gates.
-.subckt sampler_inputs node vss
-xinp vss node vss vss sg13_lv_nmos w=0.15u l=0.5u
-xinn vss node vss vss sg13_lv_nmos w=0.15u l=0.5u
+* Sampler inputs: every ring node is the inp of one sampler and the inn of
+* the next, each an NMOS and a PMOS gate of 0.15u/0.13u
+.subckt sampler_inputs node vss vdd
+xinp_n vss node vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinn_n vss node vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinp_p vdd node vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xinn_p vdd node vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 .ends
-xlp0 np0 0 sampler_inputs
-xlp1 np1 0 sampler_inputs
-xlp2 np2 0 sampler_inputs
-xlp3 np3 0 sampler_inputs
-xlp4 np4 0 sampler_inputs
-xlp5 np5 0 sampler_inputs
-xlp6 np6 0 sampler_inputs
-xlp7 np7 0 sampler_inputs
-xlp8 np8 0 sampler_inputs
-xlp9 np9 0 sampler_inputs
-xlp10 np10 0 sampler_inputs
-xln0 nn0 0 sampler_inputs
-xln1 nn1 0 sampler_inputs
-xln2 nn2 0 sampler_inputs
-xln3 nn3 0 sampler_inputs
-xln4 nn4 0 sampler_inputs
-xln5 nn5 0 sampler_inputs
-xln6 nn6 0 sampler_inputs
-xln7 nn7 0 sampler_inputs
-xln8 nn8 0 sampler_inputs
-xln9 nn9 0 sampler_inputs
-xln10 nn10 0 sampler_inputs
+xlp0 np0 0 vdd sampler_inputs
+xlp1 np1 0 vdd sampler_inputs
+xlp2 np2 0 vdd sampler_inputs
+xlp3 np3 0 vdd sampler_inputs
+xlp4 np4 0 vdd sampler_inputs
+xlp5 np5 0 vdd sampler_inputs
+xlp6 np6 0 vdd sampler_inputs
+xlp7 np7 0 vdd sampler_inputs
+xlp8 np8 0 vdd sampler_inputs
+xlp9 np9 0 vdd sampler_inputs
+xlp10 np10 0 vdd sampler_inputs
+xln0 nn0 0 vdd sampler_inputs
+xln1 nn1 0 vdd sampler_inputs
+xln2 nn2 0 vdd sampler_inputs
+xln3 nn3 0 vdd sampler_inputs
+xln4 nn4 0 vdd sampler_inputs
+xln5 nn5 0 vdd sampler_inputs
+xln6 nn6 0 vdd sampler_inputs
+xln7 nn7 0 vdd sampler_inputs
+xln8 nn8 0 vdd sampler_inputs
+xln9 nn9 0 vdd sampler_inputs
+xln10 nn10 0 vdd sampler_inputs
 
 * tap loads: logic pin and bridge
 xtap_p tap_p 0 cap_cmim w=2u l=2u

@@ -69,10 +69,10 @@ Summary
 Every testbench was run once at each crossing. The table shows where a
 block misses a row or a design budget, and the section of each block names
 the note in ``doc/notes`` that gives the cause and a proposed fix. The two
-faults of the clk_buf testbench and the failure of the noise testbench on the
-extracted VCO pair are fixed, as their sections say. The misses of the VCO
-pair, the sampler and the DAC are still open and listed in
-``signoff/pending``.
+faults of the clk_buf testbench, the failure of the noise testbench on the
+extracted VCO pair and the wrong sign of the sampler are fixed, as their
+sections say. The misses of the VCO pair and the DAC are still open and
+listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +98,7 @@ pair, the sampler and the DAC are still open and listed in
      - meets
      - meets
    * - sampler
-     - wrong sign for 1 mV at 0.25 vdd
+     - meets, after the input stage was changed
      - meets
      - meets
      - meets
@@ -344,10 +344,12 @@ sampler
 
 The testbench is ``sampler``. It drives 22 samplers from clk_buf and
 measures the decision for 1 mV after a 100 mV decision of the opposite sign
-at five common modes, each sign once, and the kick on a 100 fF node held
-through 100 kOhm. The design budget is a decision within 50 ns and a kick
-under 5 mV. ``decision_ns`` reads 1000 when any 1 mV cycle is wrong, slower
-than 50 ns or not held. Each row comes from::
+at six common modes from 0.2 to 0.75 vdd, each sign once, and the kick on a
+100 fF node held through 100 kOhm. Adjacent ring nodes cross near 0.2 and
+0.73 vdd, so the range holds both crossings. The design budget is a
+decision within 50 ns and a kick under 5 mV. ``decision_ns`` reads 1000
+when any 1 mV cycle is wrong, slower than 50 ns or not held. Each row comes
+from::
 
    signoff sim benches/crossings.toml sampler --corner CORNER
 
@@ -358,6 +360,7 @@ given as a share of vdd. Kicks are in mV.
    :header-rows: 1
 
    * - Corner
+     - 0.2
      - 0.25
      - 0.35
      - 0.5
@@ -372,55 +375,63 @@ given as a share of vdd. Kicks are in mV.
      - at most 50
      - at most 50
      - at most 50
+     - at most 50
      - under 5
      - 0
      -
    * - ``ss_1p32V_m40C``
-     - wrong sign
-     - 5.54
-     - 3.48
-     - 2.57
-     - 2.34
-     - 3.18
-     - 2
-     - decision missed
+     - 3.49
+     - 3.46
+     - 3.40
+     - 2.90
+     - 2.21
+     - 2.03
+     - 2.85
+     - 0
+     - meets
    * - ``ff_1p08V_105C``
-     - 7.03
-     - 5.12
-     - 3.76
-     - 3.21
-     - 3.05
-     - 3.39
+     - 5.19
+     - 5.04
+     - 4.42
+     - 3.18
+     - 2.67
+     - 2.54
+     - 3.15
      - 0
      - meets
    * - ``ff_1p32V_105C_passives_wcs``
-     - 5.48
-     - 3.95
-     - 2.86
-     - 2.47
-     - 2.33
-     - 3.58
+     - 4.19
+     - 3.94
+     - 3.19
+     - 2.26
+     - 1.96
+     - 1.91
+     - 3.37
      - 0
      - meets
    * - ``ss_1p08V_m40C_passives_bcs``
-     - 13.17
-     - 9.94
-     - 6.42
-     - 4.41
-     - 3.94
-     - 2.92
+     - 6.03
+     - 5.94
+     - 5.87
+     - 6.21
+     - 4.39
+     - 3.76
+     - 2.56
      - 0
      - meets
 
-At ``ss_1p32V_m40C`` and 0.25 vdd both 1 mV cycles came out with the wrong
-sign, while 5 mV and more were resolved correctly. The bypass devices M4 and
-M5 have their gates on vdd, so at 1.32 V they take a much larger share of
-the discharge current from an input pair that sits deep in weak inversion at
-0.33 V and -40 C. The note "sampler crossings: wrong sign at high supply and
-cold" gives the runs that show it and the proposed fix.
+The first run of the crossings, on the sampler with an NMOS input pair
+alone, decided both 1 mV cycles at 0.25 vdd with the wrong sign at
+``ss_1p32V_m40C``, and the testbench did not yet check 0.2 vdd. Extended to
+0.2 vdd, the same sampler also failed at the sign-off slow corner, because
+its input pair carries almost no current with the gates at 0.2 vdd and
+-40 C. The sampler now has a PMOS pair beside the NMOS pair for the low
+common mode. The note "sampler: wrong sign at the low ring crossing" gives
+the cause, the circuits that were tried and the figures at the sign-off
+corners.
 
-The 22 samplers draw 2.51, 2.79, 3.71 and 1.94 uA in the order of the table.
-The four runs took 621 s of CPU time in all.
+The 22 samplers draw 1.74, 1.96, 2.52 and 1.31 uA in the order of the
+table. The four runs took 1123 s of CPU time in all, two at a time.
 
 clk_buf
 -------

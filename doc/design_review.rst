@@ -118,10 +118,12 @@ is still open.
        at ss, -40 C and 1.08 V.
      - The sampler testbench drives 22 samplers from the clock buffer and
        measures a 1 mV decision after a large decision of the opposite sign at
-       common modes from 0.25 to 0.75 vdd, with each input node 100 fF behind
-       100 kOhm. The slowest decision is 15.0 ns (ss, 0.25 vdd) and the
-       largest kick 4.31 mV (ff), with the estimated wire loads. Every ring node carries a 108 fF MIM
-       capacitor.
+       common modes from 0.2 to 0.75 vdd, with each input node 100 fF behind
+       100 kOhm. With the complementary input pair the slowest decision is
+       6.32 ns (ss, 0.5 vdd) and the largest kick 3.95 mV (ff), with the
+       estimated wire loads, and every 1 mV cycle has the right sign at the
+       sign-off corners and the four crossings. Every ring node carries a
+       108 fF MIM capacitor.
 
 Second review of the plan
 -------------------------

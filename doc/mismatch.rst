@@ -224,11 +224,12 @@ Samplers
 
 ``benches/sampler_offset.sp`` finds the input-referred offset of one sampler,
 the difference inp - inn at which q changes its decision. The sampler is
-clocked through clk_buf at 2 MS/s, and its inputs come through the same
-ring-node model as in the sampler testbench (100 fF held through 100 kOhm
-rppd). The other 21 samplers on the clock are replaced by a 5.5u x 5.5u
-cap_cmim, which gives the same clock edge (79 ps rising against 77 ps with the
-21 samplers), because the 21 samplers made each run many times slower.
+clocked through clk_buf at 2 MS/s from the same segmented clock source as
+the sampler testbench, and its inputs come through the same ring-node model
+(100 fF held through 100 kOhm rppd). The other 21 samplers on the clock are
+replaced by a 4.5u x 4.5u cap_cmim, which gives the same clock edge (74 ps
+rising against 73 ps with the 21 samplers), because the 21 samplers made
+each run many times slower.
 
 The difference steps up by one level a clock cycle and then back down, and
 moves in the middle of the low phase. The threshold on the way up is placed
@@ -265,49 +266,51 @@ search_misses             searches whose threshold fell outside their window
 Sampler figures
 ~~~~~~~~~~~~~~~
 
-Without mismatch the offset is 0.5 mV at 0.2 vdd and 0 at 0.73 vdd, within
-one step of the fine search. Each row below is one sample of the run above.
+Without mismatch the offset is 0.25 mV at both common modes, within one
+step of the fine search. Each row below is one sample of the run above.
 The time shift is the offset divided by the slope of the node difference at
 that crossing.
 
 ======  ===============  =========  ===============  =========  ===========
 Sample  offset 0.2 vdd   shift      offset 0.73 vdd  shift      extra flips
 ======  ===============  =========  ===============  =========  ===========
-1       132.5 mV         1.22 ns    14.25 mV         0.12 ns    2, 0
-2       -105.0 mV        -0.96 ns   -37.25 mV        -0.33 ns   0, 0
-3       -50.75 mV        -0.47 ns   12.75 mV         0.11 ns    6, 0
-4       -155.0 mV        -1.42 ns   -50.75 mV        -0.44 ns   4, 0
-5       -17.25 mV        -0.16 ns   38.25 mV         0.33 ns    6, 0
+1       50.75 mV         0.47 ns    31.75 mV         0.28 ns    0, 0
+2       -32.25 mV        -0.30 ns   -27.25 mV        -0.24 ns   0, 0
+3       38.75 mV         0.36 ns    33.75 mV         0.30 ns    0, 0
+4       -82.5 mV         -0.76 ns   -85.25 mV        -0.75 ns   0, 0
+5       1.25 mV          0.01 ns    71.75 mV         0.63 ns    0, 0
 ======  ===============  =========  ===============  =========  ===========
 
-The standard deviation of the five samples is 109 mV at 0.2 vdd and 38 mV at
-0.73 vdd, so 1.0 ns and 0.33 ns of time shift. No search missed. The offset is
-largest at 0.2 vdd, where the input pair is in weak inversion and the bypass
-devices carry most of the discharge current (see the note "sampler latch
-memory"), so a mismatch of the bypass or latch devices takes a large input
-difference to balance. Which devices dominate has not been separated. In the
-fine search at 0.2 vdd q toggled up to six extra times near the threshold.
-The simulation has no noise, so these toggles come from the previous
-decisions. At 0.73 vdd every search was clean.
+The standard deviation of the five samples is 54 mV at 0.2 vdd and 62 mV at
+0.73 vdd, so 0.50 ns and 0.54 ns of time shift. No search missed, no fine
+search toggled beyond the two expected flips, and the hysteresis was at most
+one fine step (0.5 mV, sample 4 at 0.2 vdd).
+
+The sampler has an NMOS and a PMOS input pair, both of minimum size (note
+"sampler: wrong sign at the low ring crossing"). At 0.2 vdd the PMOS pair
+decides and at 0.73 vdd the NMOS pair does, so the two crossings now spread
+alike. The sampler with a 0.15u/0.5u NMOS pair alone gave 109 mV at 0.2 vdd,
+where its pair was in weak inversion, and 38 mV at 0.73 vdd, with seeds 1 to
+5 of the testbench as it was then. The worst time shift fell from 1.42 ns to 0.76 ns. With five
+samples a standard deviation is known only to within about a factor of two
+(90 % interval), so the rise at 0.73 vdd is not resolved by these runs,
+although the smaller pair makes one likely.
 
 Against the budgets:
 
 * The kick budget (under 5 mV on a 100 fF node) corresponds to about 0.1 ns
-  at 52 mV/ns. The offset at 0.2 vdd is twenty times larger in voltage and
-  ten times larger in time, so the offset, not the kick, sets the timing
+  at 52 mV/ns. The offsets above are about ten times larger in voltage and
+  five times larger in time, so the offset, not the kick, sets the timing
   error of a sampler.
 * The decision budget (1 mV within 50 ns) is checked by the sampler
-  testbench without mismatch. The largest time shift above, 1.42 ns, is 3%
-  of that budget and 13% of a phase state at tt. A shift of a whole state
-  would put two neighbouring samplers out of order, so the margin is about a
-  factor of eight.
+  testbench without mismatch, from 0.2 to 0.75 vdd. The largest time shift
+  above, 0.76 ns, is 1.5% of that budget and 7% of a phase state at tt. A
+  shift of a whole state would put two neighbouring samplers out of order,
+  so the margin is about a factor of fourteen.
 * The design budget has no limit for the offset. Each sampler's shift is a
   fixed error of one phase boundary and enters the code like the phase
   quantisation error, so the model has to carry it per sampler to tell what
   it costs in SNDR.
-
-Note that the low crossing (0.18 to 0.2 vdd) lies below 0.25 vdd, the lowest
-common mode that the sampler testbench checks for its 1 mV decision.
 
 Converter offset
 ----------------

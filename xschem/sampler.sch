@@ -10,25 +10,25 @@ C {devices/lab_pin.sym} -20 0 0 1 {name=l2 lab=clk}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {0.3u/0.13u: clocked tail} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l5 lab=xp}
 C {devices/lab_pin.sym} 300 0 0 1 {name=l6 lab=inp}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-T {0.15u/0.5u: long for low threshold, still conducts in weak inversion at 0.25 vdd and ss} 260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/0.13u: decides at high common mode; minimum gate, so the kick stays under 5 mV without compensation devices} 260 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 0 {name=l9 lab=xn}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l10 lab=inn}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {0.15u/0.5u: matches M2} 580 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M4 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/0.13u: matches M2} 580 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M4 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l13 lab=xp}
 C {devices/lab_pin.sym} 940 0 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
-T {0.15u/10u: bypass, discharges xp when the pair is off at low common mode, weak against the pair} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M5 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/2u: bypass, discharges xp while M2 is off at low common mode; a 10u device lifted xp 0.8 V above vdd at the rising clock} 900 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M5 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l17 lab=xn}
 C {devices/lab_pin.sym} -20 220 0 1 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l19 lab=tail}
@@ -77,17 +77,18 @@ C {devices/lab_pin.sym} 20 630 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} -20 660 0 1 {name=l50 lab=clk}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l51 lab=xn}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 660 0 0 {name=M14 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 340 630 0 0 {name=l53 lab=clk}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 660 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 630 0 0 {name=l53 lab=ptail}
 C {devices/lab_pin.sym} 300 660 0 1 {name=l54 lab=inp}
-C {devices/lab_pin.sym} 340 690 0 0 {name=l55 lab=clk}
-C {devices/lab_pin.sym} 340 660 0 0 {name=l56 lab=vss}
-T {0.15u/0.2u: channel released at the rising clock, cancels part of the M2 kick} 260 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=M15 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 660 630 0 0 {name=l57 lab=clk}
+C {devices/lab_pin.sym} 340 690 0 0 {name=l55 lab=xp}
+C {devices/lab_pin.sym} 340 660 0 0 {name=l56 lab=vdd}
+T {0.15u/0.13u: PMOS pair, decides at low common mode where M2 is off; inp above inn charges xp less} 260 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 660 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 630 0 0 {name=l57 lab=ptail}
 C {devices/lab_pin.sym} 620 660 0 1 {name=l58 lab=inn}
-C {devices/lab_pin.sym} 660 690 0 0 {name=l59 lab=clk}
-C {devices/lab_pin.sym} 660 660 0 0 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 660 690 0 0 {name=l59 lab=xn}
+C {devices/lab_pin.sym} 660 660 0 0 {name=l60 lab=vdd}
+T {0.15u/0.13u: matches M14} 580 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 660 0 0 {name=M16 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 630 0 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 940 660 0 1 {name=l62 lab=outp}
@@ -142,13 +143,25 @@ C {devices/lab_pin.sym} 20 1290 0 0 {name=l97 lab=qb}
 C {devices/lab_pin.sym} -20 1320 0 1 {name=l98 lab=q}
 C {devices/lab_pin.sym} 20 1350 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 20 1320 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1320 0 0 {name=M26 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 340 1290 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 300 1320 0 1 {name=l118 lab=setp}
+C {devices/lab_pin.sym} 340 1350 0 0 {name=l119 lab=pmid}
+C {devices/lab_pin.sym} 340 1320 0 0 {name=l120 lab=vdd}
+T {0.15u/1u: long, sets the current of the PMOS pair; opens once setp rises} 260 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1320 0 0 {name=M27 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 1290 0 0 {name=l121 lab=pmid}
+C {devices/lab_pin.sym} 620 1320 0 1 {name=l122 lab=setn}
+C {devices/lab_pin.sym} 660 1350 0 0 {name=l123 lab=ptail}
+C {devices/lab_pin.sym} 660 1320 0 0 {name=l124 lab=vdd}
+T {0.15u/1u: opens once setn rises, so the pair draws no current after the decision} 580 1370 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 20 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 40 0 0 {name=p3 lab=clk}
 C {devices/ipin.sym} -300 60 0 0 {name=p4 lab=inp}
 C {devices/ipin.sym} -300 80 0 0 {name=p5 lab=inn}
 C {devices/opin.sym} -300 100 0 0 {name=p6 lab=q}
-T {Estimated wire loads, removed once the cell is drawn and extracted: 0.1 fF per um of route, each internal net taken as 10 um (half the perimeter of a 12 um x 8 um cell)} -60 1470 0 0 0.2 0.2 {}
+T {Estimated wire loads, removed once the cell is drawn and extracted: 0.1 fF per um of route, each internal net taken as 10 um (half the perimeter of a 12 um x 8 um cell), except pmid, which is diffusion shared by M26 and M27} -60 1470 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1550 0 0 {name=CW1 m=1 value=1f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 0 1520 0 0 {name=l101 lab=tail}
 C {devices/lab_pin.sym} 0 1580 0 0 {name=l102 lab=vss}
@@ -173,3 +186,6 @@ C {devices/lab_pin.sym} 960 1580 0 0 {name=l114 lab=vss}
 C {devices/capa.sym} 1120 1550 0 0 {name=CW8 m=1 value=1f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 1120 1520 0 0 {name=l115 lab=qb}
 C {devices/lab_pin.sym} 1120 1580 0 0 {name=l116 lab=vss}
+C {devices/capa.sym} 1280 1550 0 0 {name=CW9 m=1 value=1f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 1280 1520 0 0 {name=l125 lab=ptail}
+C {devices/lab_pin.sym} 1280 1580 0 0 {name=l126 lab=vss}

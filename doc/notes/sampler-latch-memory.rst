@@ -3,27 +3,32 @@ sampler latch memory
 
 The sampler is a StrongARM latch followed by a set-reset latch that holds q
 for the whole clock period. q is high when inp was above inn at the rising
-clock edge. It has 25 devices.
+clock edge. This note covers the first cut and its fixes, when the cell had
+25 devices. The input stage has changed since, as the table shows and the
+note "sampler: wrong sign at the low ring crossing" tells.
 
-=========  ==========================================================
-Devices    Function
-=========  ==========================================================
-M1         clocked tail
-M2, M3     input pair, 0.15u/0.5u
-M4, M5     bypass from xp and xn to the tail, gate on vdd, 0.15u/10u
-M6 to M9   latch pairs
-M10 to M13 precharge of outp, outn, xp and xn
-M14, M15   kick compensation, gate on the input, drain and source on clk
-M16 to M19 readout inverters with a low threshold
-M20, M21   set and reset of the q latch
-M22 to M25 q latch with weak pull-ups
-=========  ==========================================================
+==========  ==========================================================  ==========================================
+Devices     Function in this note                                       Now
+==========  ==========================================================  ==========================================
+M1          clocked tail                                                same
+M2, M3      input pair, 0.15u/0.5u                                      NMOS pair, 0.15u/0.13u
+M4, M5      bypass from xp and xn to the tail, gate on vdd, 0.15u/10u   same, 0.15u/2u
+M6 to M9    latch pairs                                                 same
+M10 to M13  precharge of outp, outn, xp and xn                          same
+M14, M15    kick compensation, gate on the input, drain and source      PMOS pair from ptail into xp and xn,
+            on clk                                                      0.15u/0.13u
+M16 to M19  readout inverters with a low threshold                      same
+M20, M21    set and reset of the q latch                                same
+M22 to M25  q latch with weak pull-ups                                  same
+M26, M27    (none)                                                      supply of ptail, opened by setp or setn
+==========  ==========================================================  ==========================================
 
-Ring nodes cross near 0.3 vdd in one direction and near 0.7 vdd in the
-other, so the sampler must decide a 1 mV difference at any common mode from
-0.2 to 0.8 vdd. The testbench checks 0.25, 0.35, 0.5, 0.65 and 0.75 vdd, each
-sign once, and every 1 mV cycle follows a 100 mV decision of the opposite
-sign at the same common mode.
+Ring nodes were then taken to cross near 0.3 vdd in one direction and near
+0.7 vdd in the other (they cross near 0.2 and 0.73 vdd), so the sampler must
+decide a 1 mV difference at any common mode from 0.2 to 0.8 vdd. The
+testbench checked 0.25, 0.35, 0.5, 0.65 and 0.75 vdd, each sign once, and
+every 1 mV cycle followed a 100 mV decision of the opposite sign at the same
+common mode. It checks 0.2 vdd as well now.
 
 Failures
 --------
