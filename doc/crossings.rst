@@ -70,9 +70,12 @@ Every testbench was run once at each crossing. The table shows where a
 block misses a row or a design budget, and the section of each block names
 the note in ``doc/notes`` that gives the cause and a proposed fix. The two
 faults of the clk_buf testbench, the failure of the noise testbench on the
-extracted VCO pair and the wrong sign of the sampler are fixed, as their
-sections say. The misses of the VCO pair and the DAC are still open and
-listed in ``signoff/pending``.
+extracted VCO pair, the triode transconductor of the VCO pair at
+``ff_1p08V_105C``, the wrong sign of the sampler and the DAC switch share
+are fixed, as their sections say. The loop gain of the VCO pair at the two
+passive crossings and its rest frequency at the cold crossing and at
+``ff_1p08V_105C`` still miss their budgets and are listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -84,14 +87,14 @@ listed in ``signoff/pending``.
      - ``ss_1p08V_m40C_passives_bcs``
    * - vco_pair
      - rest frequency below 3 MHz
-     - loop gain 0.59, far below 0.85
-     - loop gain 0.837, below 0.85
-     - loop gain 1.168, above 1.15
+     - rest frequency 6.02 MHz, above 6 MHz
+     - loop gain 0.833, below 0.85
+     - loop gain 1.185, above 1.15
    * - front-end noise
-     - meets (schematic)
-     - 53.2 uVrms, misses the ``noise`` row
-     - meets (schematic)
-     - meets (schematic)
+     - meets
+     - meets
+     - meets
+     - meets
    * - bias_ref
      - meets
      - meets
@@ -113,11 +116,10 @@ listed in ``signoff/pending``.
      - meets
      - meets (0.081 % with the 10u switch)
 
-The ``noise`` testbench did not complete on the extracted VCO pair, at the
-four crossings and at ``tt_1p20V_27C`` of the sign-off configuration,
+The ``noise`` testbench once did not complete on the extracted VCO pair,
 because it named devices of the schematic. It now keeps its breakdown by
 device in a testbench of its own on the schematic (see Front-end noise), and
-the crossing figures of the table were taken with ``--schematic``.
+the figures of the table are from the extracted layout.
 
 vco_pair
 --------
@@ -146,74 +148,74 @@ at every crossing.
      - at most 50
      -
    * - ``ss_1p32V_m40C``
-     - 2.67
-     - 1.049
-     - 48.6
+     - 2.65
+     - 0.938
+     - 46.1
      - rest frequency missed
    * - ``ff_1p08V_105C``
-     - 5.63
-     - 0.590
-     - 41.1
-     - loop gain missed
+     - 6.02
+     - 0.955
+     - 36.8
+     - rest frequency missed
    * - ``ff_1p32V_105C_passives_wcs``
-     - 3.99
-     - 0.837
-     - 48.7
+     - 3.91
+     - 0.833
+     - 45.2
      - loop gain missed
    * - ``ss_1p08V_m40C_passives_bcs``
-     - 3.74
-     - 1.168
-     - 39.3
+     - 3.89
+     - 1.185
+     - 37.7
      - loop gain missed
 
 The slow rest frequency is the miss that the sign-off slow corner already
-has (2.66 MHz on the extracted layout). Cold and the wcs rppd set the bias
+has (2.75 MHz on the extracted layout). Cold and the wcs rppd set the bias
 current, and the higher supply adds almost nothing.
 
-At ``ff_1p08V_105C`` the vbp transconductor pair is in triode, so its gain
-and the loop gain collapse. The note "vco_pair crossings: transconductor
-headroom at low supply and high temperature" gives the operating point and
-the proposed fix.
+At ``ff_1p08V_105C`` the vbp transconductor pair was in triode, with a loop
+gain of 0.590 and 53.2 uVrms of front-end noise. The feeds and starving
+units, the transconductor and the ring switches were resized, and the pair
+now keeps 287 mV and 247 mV. The note "vco_pair crossings: transconductor
+headroom at low supply and high temperature" gives the operating point, the
+sizings that were tried and the figures of the sign-off corners. The
+resizing lifted the rest frequency by about 7 %, so this crossing now runs
+0.02 MHz above the 6 MHz of the plan. The bias current is 2.58 uA here
+against 1.42 uA at the slow corner, a spread that no ring ratio fits into
+3 to 6 MHz.
 
-At the two passive crossings the loop gain leaves its budget by 0.013 and
-0.018. b falls as the rppd and MIM values rise and rises as they fall, and
+At the two passive crossings the loop gain leaves its budget by 0.017 and
+0.035. b falls as the rppd and MIM values rise and rises as they fall, and
 the MOS corner moves it the other way, so the sign-off corners partly cancel
 the two and the crossings add them. The note "vco_pair crossings: loop gain
 against the passives" gives the figures.
 
-The same four runs on the schematic (``--schematic``) gave b = 1.115, 0.479,
-0.877 and 1.244, rest frequencies of 2.89, 6.04, 4.28 and 4.05 MHz and
-control delays of 47.9, 38.4, 46.0 and 39.1 ns, in the order of the table.
-The extracted runs took 483 s of CPU time in all.
+The same four runs on the schematic (``--schematic``) gave b = 0.989,
+1.012, 0.876 and 1.260, rest frequencies of 2.79, 6.39, 4.11 and 4.14 MHz
+and control delays of 44.1, 35.2, 43.5 and 35.9 ns, in the order of the
+table. The extracted runs took 543 s of analysis time in all.
 
 Front-end noise
 ---------------
 
 The testbench is ``noise``. The row ``noise`` limits ``vn_uvrms`` to 40
-uVrms. Besides the total, the testbench breaks the noise down by device and
-names each device of the vco_pair schematic. The extracted netlist numbers
-its devices anew, so those names are missing and ngspice stops with an error
-after the total has been printed. signoff then voids the whole run. This
-happened at every crossing, and ``signoff sim signoff/huivcoadc.toml noise
---corner tt_1p20V_27C`` on the sign-off configuration reports the row as not
-measured for the same reason. The note "noise crossings: testbench voided on
-the extracted VCO pair" tells what would mend the testbench.
+uVrms. The testbench once broke the noise down by device names of the
+vco_pair schematic and was voided on the extracted layout. The breakdown now
+runs on the schematic in ``noise_contributors`` (see the note "noise
+crossings: testbench voided on the extracted VCO pair"), and each row below
+comes from the extracted layout::
 
-The judged figures below are therefore from the schematic::
+   signoff sim benches/crossings.toml noise --corner CORNER
 
-   signoff sim benches/crossings.toml noise --corner CORNER --schematic
-
-The extracted column gives the total that each voided run of
-``signoff sim benches/crossings.toml noise --corner CORNER`` printed before
-it stopped. It is shown for comparison only.
+The column before the resize gives the schematic figures of the VCO pair
+with its triode transconductor, for comparison.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - ``vn_uvrms`` (schematic)
+     - ``vn_uvrms``
      - ``line_gain_v_per_v``
-     - ``vn_uvrms`` (extracted, run voided)
+     - ``vn_uvrms`` before the resize (schematic)
      - Result
    * - Limit
      - at most 40
@@ -221,32 +223,35 @@ it stopped. It is shown for comparison only.
      -
      -
    * - ``ss_1p32V_m40C``
+     - 29.69
+     - 2.21
      - 25.70
-     - 3.09
-     - 25.98
      - meets
    * - ``ff_1p08V_105C``
+     - 37.18
+     - 2.15
      - 53.22
-     - 1.61
-     - 43.22
-     - misses ``noise``
+     - meets
    * - ``ff_1p32V_105C_passives_wcs``
+     - 37.50
+     - 2.16
      - 34.06
-     - 2.91
-     - 34.35
      - meets
    * - ``ss_1p08V_m40C_passives_bcs``
+     - 29.60
+     - 2.24
      - 26.22
-     - 3.07
-     - 26.51
      - meets
 
-The noise row is missed at ``ff_1p08V_105C`` for the same reason as the loop
-gain. The vbp pair in triode passes only about half the usual gain to the
-starving lines (1.61 V/V against about 3), so every source behind it counts
-about twice at the input. The mirrors give 36.8 uVrms and the
-transconductor 29.4 uVrms there, against 20.6 and 14.2 at
-``ss_1p32V_m40C``.
+Before the resize the vbp pair at ``ff_1p08V_105C`` was in triode and passed
+only about half the usual gain to the starving lines (1.61 V/V against about
+3), so every source behind it counted about twice at the input. The line
+gain is now 2.15 to 2.24 V/V at every crossing. It is lower than before
+because the wider feed diodes load the lines less steeply and the
+transconductor has less gm for the same loop gain, so the noise at the other
+crossings rose by 3 to 4 uVrms. At ``ff_1p08V_105C`` the schematic with the
+drawn fingers gives 37.19 uVrms, of which the mirrors give 30.5 and the
+transconductor 20.8, against 25.3 and 14.3 at ``ss_1p32V_m40C``.
 
 bias_ref
 --------

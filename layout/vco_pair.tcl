@@ -142,7 +142,7 @@ set mid [expr {$bias_top + $tile_height}]
 set v_cap 5.85
 set v_escape 11.31
 set v_n 12.6
-set v_p 21.8
+set v_p 23.375
 set v_track {vbn 14.0 a 15.6 b 16.8 c 18.0 vbp 19.6}
 set v_well 20.2
 set v_head 28.3
@@ -174,11 +174,11 @@ proc stage {ring k pos} {
     lassign [xy $ring $pos 4.61 $v_n] x y
     device_on D $nmos MSN$name $x $y w 1 l 1 nf 1 {*}$plain {*}$toward
     lassign [xy $ring $pos 6.66 $v_n] x y
-    device_on D $nmos MWN$name $x $y w 0.4 l 0.5 nf 1 {*}$plain {*}$toward
+    device_on D $nmos MWN$name $x $y w 0.6 l 0.5 nf 1 {*}$plain {*}$toward
     lassign [xy $ring $pos 4.86 $v_p] x y
-    device_on D $pmos MSP$name $x $y w 2.1 l 0.7 nf 1 {*}$plain {*}$away
+    device_on D $pmos MSP$name $x $y w 5.25 l 0.5 nf 1 {*}$plain {*}$away
     lassign [xy $ring $pos 6.66 $v_p] x y
-    device_on D $pmos MWP$name $x $y w 0.7 l 0.5 nf 1 {*}$plain {*}$away
+    device_on D $pmos MWP$name $x $y w 1.05 l 0.5 nf 1 {*}$plain {*}$away
 
     # Place the node capacitor (trimmed in stage 0 for the tap buffer) and
     # drop its bottom plate onto the ground rail
@@ -443,7 +443,7 @@ proc tail_rows {} {
 proc degeneration {} {
     global channel_t channel_g resistors
     rppd RGX 98.97 11.58 4 nx 4
-    rppd RG 103.47 10.18 1.2 nx 4
+    rppd RG 103.47 10.18 2.8 nx 4
     set bottom {RGX {vss cross_tail cross_tail vss} RG {vss tail tail vss}}
     set top {RGX {vss cross_src_p cross_src_n vss} RG {vss src_p src_n vss}}
     foreach name {RGX RG} {
@@ -454,20 +454,20 @@ proc degeneration {} {
     }
 }
 
-# Draw the transconductor: MGp (A) and MGn (B) as four 11 um units each in
-# a common centroid, the cross pair (C, E) in the middle, dummies at the ends
+# Draw the transconductor: MGp (A), MGn (B) and the cross pair (C, E) as two
+# 11 um units each in a common centroid, dummies at the ends
 proc transconductor {} {
     global nmos plain channel_g channel_u ctrl trunk
     set kinds {
         A {src_p vbp_p ctrl_p} B {src_n vbp_n ctrl_n}
         C {cross_src_p vbn_n ctrl_p} E {cross_src_n vbn_p ctrl_n} D {vss vss vss}
     }
-    set pattern {D A B A B C E B A B A D}
-    for {set j 0} {$j < 12} {incr j} {
+    set pattern {D A B C E E C B A D}
+    for {set j 0} {$j < 10} {incr j} {
         set kind [lindex $pattern $j]
         lassign [dict get $kinds $kind] outer middle gate
         set name MG$j
-        set centre [expr {66.0 + 2.5 * $j}]
+        set centre [expr {68.5 + 2.5 * $j}]
         device_on D0 $nmos $name [expr {$centre - 0.88}] 20.55 w 5.5 l 0.5 nf 2 \
             conn_gates 1 {*}$plain topc 1 botc 0
         lassign [at $name/G] xg yg
@@ -493,8 +493,8 @@ proc transconductor {} {
     # Draw channel G and the guard ring
     track [dict get $channel_g src_p] 67.62 102.98
     track [dict get $channel_g src_n] 70.12 103.96
-    track [dict get $channel_g cross_src_p] 77.62 98.48
-    track [dict get $channel_g cross_src_n] 80.12 99.46
+    track [dict get $channel_g cross_src_p] 75.12 98.48
+    track [dict get $channel_g cross_src_n] 77.62 99.46
     track [dict get $channel_g vss] [dict get $trunk vss] 104.94
     via m2 m4 [dict get $trunk vss] [dict get $channel_g vss]
     tie p 24.0 95.6 12.5
@@ -537,16 +537,18 @@ proc mirror {} {
     wire m1 0.2 19.5 $yg 109.5 $yg
 
     # Place the feeds, drain tied to gate
-    foreach {name x0 drain source} {MFp 118.88 vbp_p feed_s_p MFn 123.88 vbp_n feed_s_n} {
-        device_on D0 $pmos $name $x0 34.1 w 2.1 l 0.7 nf 3 conn_gates 1 {*}$plain topc 1 botc 0
+    # Each feed is three units drawn as six half-width fingers, because a
+    # full-width finger would not fit below the rail of ring N
+    foreach {name x0 drain source} {MFp 118.88 vbp_p feed_s_p MFn 125.5 vbp_n feed_s_n} {
+        device_on D0 $pmos $name $x0 34.1 w 2.625 l 0.5 nf 6 conn_gates 1 {*}$plain topc 1 botc 0
         lassign [at $name/G] xg yg
         wire m1 0.26 $x0 34.1 $x0 $yg $xg $yg
-        for {set k 0} {$k < 4} {incr k} {
+        for {set k 0} {$k < 7} {incr k} {
             set net [expr {$k % 2 ? $source : $drain}]
-            strap [expr {$x0 + 1.08 * $k}] 34.1 [dict get $channel_u $net]
+            strap [expr {$x0 + 0.88 * $k}] 34.1 [dict get $channel_u $net]
         }
     }
-    rect nwell 9.6 32.6 129.0 [expr {$mid - $tile_height}]
+    rect nwell 9.6 32.3 132.0 [expr {$mid - $tile_height}]
 
     # Place the source resistors of the mirror and the feeds
     rppd RI 18.99 18.72 12 nx 2
@@ -563,9 +565,9 @@ proc mirror {} {
     # Draw channel U
     foreach {net x1 x2} [list \
             vbn_p [dict get $trunk vbn_p] 101.69 vbn_n [dict get $trunk vbn_n] 106.69 \
-            vbp_p [dict get $trunk vbp_p] 121.04 vbp_n [dict get $trunk vbp_n] 126.04 \
-            source_s_p 17.31 97.31 source_s_n 19.48 102.31 feed_s_p 13.0 122.12 \
-            feed_s_n 13.98 127.12 source_gate 96.2 111.69 source_d_s 107.31 122.7] {
+            vbp_p [dict get $trunk vbp_p] 124.31 vbp_n [dict get $trunk vbp_n] 130.93 \
+            source_s_p 17.31 97.31 source_s_n 19.48 102.31 feed_s_p 13.0 123.43 \
+            feed_s_n 13.98 130.05 source_gate 96.2 111.69 source_d_s 107.31 122.7] {
         track [dict get $channel_u $net] $x1 $x2
     }
     foreach net {vbn_p vbn_n vbp_p vbp_n} {

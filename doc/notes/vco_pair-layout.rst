@@ -50,7 +50,8 @@ The bias circuits fill the lower third. From the bottom edge up:
 - the degeneration resistors and the diode loads with their resistors,
 - the transconductor row above channel G, inside a substrate guard ring,
 - channel U and, in the well along the bottom of ring N, the mirror row and
-  the two feeds.
+  the two feeds. Each feed is drawn as six fingers of half the unit width,
+  because a full-width finger would reach the supply rail of ring N.
 
 Trunks on metal4 along the left edge bring vdd, vss and the four starving
 lines to the rings.
@@ -61,9 +62,8 @@ Matching
 ======================== ==========================================================
 Group                    Arrangement
 ======================== ==========================================================
-MGp, MGn                 four units of 2 x 5.5 um each, common centroid
-                         (A B A B . . B A B A), shorted dummy units at both ends
-MGXp, MGXn               one unit each in the centre of the same row
+MGp, MGn, MGXp, MGXn     two units of 2 x 5.5 um each, one common centroid
+                         (A B C E E C B A), shorted dummy units at both ends
 RGp, RGn and RGXp, RGXn  each pair between two shorted dummy strips, mirror
                          symmetric
 MT, MTX, MB, MBM         finger by finger in two rows, MTX pairs in the row
@@ -75,34 +75,32 @@ Node capacitors          one 2 x 11 array, the same tile for every stage
 
 The degeneration resistors are kept as one body each. Splitting each into two
 series halves for a common centroid would add two contact heads, which the
-kit's rppd model gives 70 Ohm each at 0.5 um width, to a 624 Ohm body.
+kit's rppd model gives 70 Ohm each at 0.5 um width, to a 1456 Ohm body.
 
 Results
 -------
 
-The figures below come from ``signoff sim`` of the ``vco_pair`` testbench on
-the extracted layout (a scratch configuration that adds
-``layout = "build/layout/vco_pair.gds"`` for vco_pair to the cells of
-``signoff/huivcoadc.toml``) and, for comparison, on the schematic
-(``signoff sim signoff/huivcoadc.toml vco_pair --corner CORNER``).
+The figures below come from ``signoff sim signoff/huivcoadc.toml vco_pair
+--corner CORNER`` on the extracted layout and, for comparison, from the same
+command with ``--schematic``.
 
 ======================== ============= ============= ============= ============
 Figure                   tt_1p20V_27C  ss_1p08V_m40C ff_1p32V_105C Budget
 ======================== ============= ============= ============= ============
-ring rest frequency, MHz 4.19 (4.50)   2.66 (2.85)   5.71 (6.16)   3 to 6
-loop gain b              0.988 (1.040) 0.907 (0.961) 1.013 (1.062) 0.85 to 1.15
-control delay, ns        42.8 (41.9)   49.0 (48.3)   39.7 (37.9)   at most 50
+ring rest frequency, MHz 4.27 (4.51)   2.75 (2.90)   5.70 (6.04)   3 to 6
+loop gain b              1.021 (1.079) 0.884 (0.930) 1.100 (1.166) 0.85 to 1.15
+control delay, ns        41.0 (38.5)   46.6 (43.5)   36.5 (35.4)   at most 50
 ======================== ============= ============= ============= ============
 
-Schematic figures are in parentheses. The extracted ring nodes carry 6.4 to
-7.9 fF of wiring each (9.5 fF on node 0, which also drives the tap buffer),
-and the starving lines 42 to 57 fF, most of it to ground and to quiet nets.
+Schematic figures are in parentheses. The extracted ring nodes carry 6.7 to
+8.2 fF of wiring each (10.0 fF on node 0, which also drives the tap buffer),
+and the starving lines 44 to 60 fF, most of it to ground and to quiet nets.
 
 Open items
 ----------
 
-The slow corner rest frequency was already below 3 MHz on the schematic and
-drops further with the wiring, while the fast corner comes inside the budget.
-The control delay at the slow corner keeps 1 ns of margin. The configuration of the whole converter still
-simulates the schematic of vco_pair, and the ``kvco_match`` row waits for the
-real-number model.
+The slow corner rest frequency is below 3 MHz on the schematic and drops
+further with the wiring, while the fast corner comes inside the budget (see
+the note "vco_pair crossings: transconductor headroom at low supply and high
+temperature"). The control delay at the slow corner keeps 3.4 ns of margin.
+The ``kvco_match`` row waits for the real-number model.
