@@ -148,28 +148,28 @@ at every crossing.
      - at most 50
      -
    * - ``ss_1p32V_m40C``
-     - 2.65
-     - 0.938
-     - 46.1
+     - 2.66
+     - 0.943
+     - 45.7
      - rest frequency missed
    * - ``ff_1p08V_105C``
-     - 6.02
-     - 0.955
+     - 6.07
+     - 0.962
      - 36.8
      - rest frequency missed
    * - ``ff_1p32V_105C_passives_wcs``
-     - 3.91
-     - 0.833
-     - 45.2
+     - 3.94
+     - 0.839
+     - 44.8
      - loop gain missed
    * - ``ss_1p08V_m40C_passives_bcs``
-     - 3.89
-     - 1.185
-     - 37.7
+     - 3.91
+     - 1.190
+     - 38.1
      - loop gain missed
 
 The slow rest frequency is the miss that the sign-off slow corner already
-has (2.75 MHz on the extracted layout). Cold and the wcs rppd set the bias
+has (2.76 MHz on the extracted layout). Cold and the wcs rppd set the bias
 current, and the higher supply adds almost nothing.
 
 At ``ff_1p08V_105C`` the vbp transconductor pair was in triode, with a loop
@@ -179,20 +179,23 @@ now keeps 287 mV and 247 mV. The note "vco_pair crossings: transconductor
 headroom at low supply and high temperature" gives the operating point, the
 sizings that were tried and the figures of the sign-off corners. The
 resizing lifted the rest frequency by about 7 %, so this crossing now runs
-0.02 MHz above the 6 MHz of the plan. The bias current is 2.58 uA here
+0.07 MHz above the 6 MHz of the plan. The bias current is 2.58 uA here
 against 1.42 uA at the slow corner, a spread that no ring ratio fits into
 3 to 6 MHz.
 
-At the two passive crossings the loop gain leaves its budget by 0.017 and
-0.035. b falls as the rppd and MIM values rise and rises as they fall, and
+At the two passive crossings the loop gain leaves its budget by 0.011 and
+0.040. b falls as the rppd and MIM values rise and rises as they fall, and
 the MOS corner moves it the other way, so the sign-off corners partly cancel
 the two and the crossings add them. The note "vco_pair crossings: loop gain
 against the passives" gives the figures.
 
-The same four runs on the schematic (``--schematic``) gave b = 0.989,
+The ring nodes of the testbench carry the input gates of the sampler as it
+is now (an NMOS and a PMOS gate of 0.15u/0.13u for each of the two
+samplers on a node), which the table above includes. The same four runs on
+the schematic, with the gates of the earlier sampler, (``--schematic``) gave b = 0.989,
 1.012, 0.876 and 1.260, rest frequencies of 2.79, 6.39, 4.11 and 4.14 MHz
 and control delays of 44.1, 35.2, 43.5 and 35.9 ns, in the order of the
-table. The extracted runs took 543 s of analysis time in all.
+table.
 
 Front-end noise
 ---------------

@@ -126,6 +126,11 @@ Results on the extracted layout:
      - 1.768
 
 The first three rows are the sign-off corners and the others the crossings.
+The ``vco_pair`` runs of the table had the input gates of the earlier
+sampler on the ring nodes. With the gates of the sampler as it is now, the
+same runs give rest frequencies of 4.29, 2.76 and 5.74 MHz and b of 1.027,
+0.888 and 1.108 at tt, ss and ff, and the crossing figures of "Corner
+crossings".
 ``bias_startup`` with the extracted pair as load settles in 1.63, 1.37 and
 1.14 us at tt, ss and ff, with 2.037, 1.423 and 2.670 uA after the 1 us
 ramp, the same as before. The loop gain and the noise row are met
