@@ -345,7 +345,9 @@ opposite pair. The supply moves the current by about 3 % between 1.08 V and
 1.32 V at ff and 105 C. The extracted load moved no figure by more than
 0.01 us or 0.001 uA against the same runs with the schematic of the VCO
 pair as load. The four
-crossing runs took 991 s of CPU time in all.
+crossing runs took 991 s of CPU time in all. They were run again with the
+resized VCO pair of the note on transconductor headroom and gave the figures
+of the table.
 
 sampler
 -------

@@ -227,6 +227,8 @@ cases below were found, and each is closed or listed in ``signoff/pending``.
        0.000 and 96.094 against 0.000 and 96.031, control excursion 11.13 mV
        in both (within 0.07 LSB and 0.01 mV), at 1868 and 1881 s of analysis
        time against 461 and 473 s.
+       The comparison was run on the design before the repairs of the
+       corner crossings below and was not repeated after them.
    * - W4
      - Leaf schematics were written by a script, so they could not be
        opened and edited as the sources of the design.
@@ -243,3 +245,65 @@ cases below were found, and each is closed or listed in ``signoff/pending``.
        marked as estimates in the schematics.
      - Every whole-converter, sampler and clock buffer run since includes
        them.
+
+Corner crossings
+----------------
+
+Each block's shortest testbench was also run where the specification's
+ranges cross: the slow process at 1.32 V and the fast process at 1.08 V,
+and the passives' corners against the transistors' (``doc/crossings.rst``).
+The cases below were found there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff, 105 C and 1.08 V the vbp transconductor pair of the VCO pair
+       is in triode (57 and 39 mV across it): loop gain 0.59 and 53.2 uVrms
+       of front-end noise.
+     - noise row missed at a crossing, loop gain far outside its budget
+     - Feeds and starving units wider and shorter at the same ratio, ring
+       switches wider, transconductor narrower with longer degeneration,
+       cross pair wider (note "vco_pair crossings: transconductor headroom
+       at low supply and high temperature"). The layout follows.
+     - ``vco_pair`` and ``noise`` at the crossing on the extracted layout:
+       b 0.962, 37.2 uVrms, the pair keeps 287 and 247 mV. The noise row
+       stays met at the sign-off corners (33.2, 30.0 and 37.3 uVrms).
+   * - C2
+     - The sampler decides 1 mV with the wrong sign at 0.25 vdd at ss,
+       -40 C and 1.32 V, and at 0.2 vdd, where adjacent ring nodes cross,
+       also at the sign-off slow corner.
+     - risk to dc_codes at ss
+     - A PMOS input pair beside the NMOS pair, fed from vdd through two
+       devices that open once the latch decides; minimum NMOS pair, shorter
+       bypass, no kick compensation (note "sampler: wrong sign at the low
+       ring crossing").
+     - ``sampler`` from 0.2 to 0.75 vdd at the three sign-off corners and
+       the four crossings: no wrong cycle, slowest decision 6.32 ns, largest
+       kick 3.95 mV.
+   * - C3
+     - With ss MOS and bcs rppd the DAC switch drop reaches 0.1008 % of the
+       element in three of five mismatch samples.
+     - DAC budget missed at a crossing
+     - Output PMOS of the DAC switch 10u instead of 8u (note "dac
+       crossings: switch share with the bcs rppd").
+     - ``dac_mismatch`` with ``--samples 5`` at the crossing: 0.081 % at
+       most.
+   * - C4
+     - With the passives' corners against the transistors' the loop gain b
+       is 0.839 (ff MOS, wcs passives) and 1.190 (ss MOS, bcs passives),
+       against 0.85 to 1.15. The rest frequency is 2.66 MHz at ss, -40 C and
+       1.32 V and 6.07 MHz at ff, 105 C and 1.08 V, against 3 to 6 MHz.
+     - remainder leak into the output, estimated small
+     - Not fixed. Resizing scales b at every corner alike, and the spread of
+       1.42 exceeds the 1.35 that the budget allows. The rest frequency
+       follows the bias current, which spreads 1.88 times over the corners.
+     - Listed in ``signoff/pending``. The SNDR of the real-number model at
+       these loop gains will show whether the circuit must change.
+

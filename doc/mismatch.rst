@@ -332,5 +332,7 @@ none    0.000
 5       -0.281
 ======  ===========
 
-The sigma over the five samples is 0.71 LSB, about 3.0 mV at the input
+These runs were made before the corner-crossing repairs of the sampler and
+the VCO pair and were not repeated after them. The sigma over the five
+samples is 0.71 LSB, about 3.0 mV at the input
 (4.17 mV an LSB). The untrimmed offset row reports it without a limit.

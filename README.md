@@ -26,17 +26,17 @@ The VCO pair is simulated from its drawn and extracted layout in every bench (ca
 
 | Row or budget | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit | Run |
 |---|---|---|---|---|---|---|
-| noise | input-referred noise, 1 Hz to 10 kHz (.noise estimate) | 30.1 uVrms | 26.7 uVrms | 34.5 uVrms | at most 40 | noise |
-| startup | bias within 1% after a 1 us supply ramp, VCO pair as load | 1.62 us | 1.36 us | 1.14 us | at most 20 | bias_startup |
+| noise | input-referred noise, 1 Hz to 10 kHz (.noise estimate) | 33.2 uVrms | 30.0 uVrms | 37.3 uVrms | at most 40 | noise |
+| startup | bias within 1% after a 1 us supply ramp, VCO pair as load | 1.63 us | 1.37 us | 1.14 us | at most 20 | bias_startup |
 | (own rows) | bias current after a 1 us ramp, a 1 ms ramp and a release from zero current | 2.04 uA | 1.42 uA | 2.67 uA | 1.2 to 3.3 | bias_startup |
-| (budget) | loop gain b for one coarse step | 0.988 | 0.907 | 1.013 | 0.85 to 1.15 | vco_pair |
-| (budget) | control path from a DAC edge to the ring current | 42.8 ns | 49.0 ns | 39.7 ns | at most 50 | vco_pair |
-| (budget) | ring rest frequency | 4.19 MHz | 2.66 MHz | 5.71 MHz | 3 to 6 | vco_pair |
-| (budget) | sampler decision for 1 mV, worst of 0.25 to 0.75 vdd | 7.47 ns | 14.96 ns | 5.59 ns | at most 50 | sampler |
-| (budget) | sampler kick on a 100 fF node | 3.26 mV | 2.43 mV | 4.31 mV | under 5 | sampler |
+| (budget) | loop gain b for one coarse step | 1.027 | 0.888 | 1.108 | 0.85 to 1.15 | vco_pair |
+| (budget) | control path from a DAC edge to the ring current | 40.8 ns | 46.8 ns | 37.0 ns | at most 50 | vco_pair |
+| (budget) | ring rest frequency | 4.29 MHz | 2.76 MHz | 5.74 MHz | 3 to 6 | vco_pair |
+| (budget) | sampler decision for 1 mV, worst of 0.2 to 0.75 vdd | 4.22 ns | 6.32 ns | 4.13 ns | at most 50 | sampler |
+| (budget) | sampler kick on a 100 fF node | 2.99 mV | 2.18 mV | 3.95 mV | under 5 | sampler |
 | (budget) | DAC switch drop, share of the element, worst state | 0.058 % | 0.064 % | 0.066 % | at most 0.1 | dac_mismatch |
 
-The VCO pair figures of the schematic, before the layout (`signoff sim ... vco_pair --schematic`, same design), were a rest frequency of 4.50, 2.85 and 6.16 MHz, a loop gain of 1.040, 0.961 and 1.062, and a control delay of 41.9, 48.3 and 37.9 ns at tt, ss and ff. The extracted pair runs about 7% slower, because each ring node carries 6 to 10 fF of wiring. The rest frequency at ss is below the plan's 3 MHz on both, and `signoff/pending` lists it.
+The schematic of the VCO pair (`signoff sim ... vco_pair --schematic`, same design) gives a rest frequency of 2.91 MHz, a loop gain of 0.935 and a control delay of 43.8 ns at ss_1p08V_m40C. The extracted pair runs about 5% slower, because each ring node carries 6 to 10 fF of wiring. The rest frequency at ss is below the plan's 3 MHz on both, and `signoff/pending` lists it.
 
 ### Whole converter
 
@@ -44,22 +44,22 @@ The whole converter runs on transistors with the logic in co-simulation (`benche
 
 | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit |
 |---|---|---|---|---|
-| mean code at -0.4, -0.2, 0, +0.2, +0.4 V | -95.34, -47.81, 0, 47.78, 95.06 | -95.69, -47.81, 0, 47.84, 95.91 | -95.78, -48.06, 0, 48.03, 95.53 | |
-| ctrl_excursion_mv | 32.84 | 11.27 | 11.46 | at most 50 |
-| idd_ua | 108.56 | 71.42 | 151.27 | at most 150 at tt |
-| offset_lsb, gain_error_pct | 0, -0.83 | 0, -0.21 | 0, -0.36 | reported |
-| tap edges counted by the logic against the analog crossings | 102 of 102, 102 of 102 | 66 of 66, 67 of 67 | 142 of 142, 143 of 143 | |
-| settle_residue_lsb | 1.56 | 0.44 | 1.56 | |
-| main_ramp: inl_lsb of the 16-sample means (span 166.12 LSB) | 0.716 | | | at most 2 |
-| analysis time of each level or ramp segment, 19 runs side by side | 1692 to 1722 s | 1612 to 1648 s | 1718 to 1735 s | |
+| mean code at -0.4, -0.2, 0, +0.2, +0.4 V | -95.06, -48.03, 0, 47.53, 95.34 | -95.63, -48.13, 0.03, 47.78, 95.69 | -95.78, -47.50, 0, 47.75, 95.50 | |
+| ctrl_excursion_mv | 11.37 | 11.27 | 11.46 | at most 50 |
+| idd_ua | 108.35 | 70.86 | 151.51 | at most 150 at tt |
+| offset_lsb, gain_error_pct | 0, -0.83 | 0.03, -0.36 | 0, -0.37 | reported |
+| tap edges counted by the logic against the analog crossings | 105 of 105, 105 of 105 | 69 of 69, 69 of 69 | 142 of 142, 143 of 143 | |
+| settle_residue_lsb | 1.44 | 1.00 | 1.13 | |
+| main_ramp: inl_lsb of the 16-sample means (span 166.56 LSB) | 0.750 | | | at most 2 |
+| analysis time of each level or ramp segment, 19 runs side by side | 1489 to 1528 s | 1434 to 1472 s | 1541 to 1571 s | |
 
-The runs are `signoff sim signoff/huivcoadc.toml top_dc --corner CORNER` and `signoff sim signoff/huivcoadc.toml top_ramp --corner tt_1p20V_27C`, 19 ngspice processes side by side on 8 cores. The analysis time of each run is printed as `cpu_s_*`. With few other runs on the machine, a level took 460 to 480 s at tt and ss. A level at reltol 1e-3 gave the same mean code within 0.07 LSB and the same control excursion within 0.01 mV (design review item W3).
+The runs are `signoff sim signoff/huivcoadc.toml top_dc --corner CORNER` and `signoff sim signoff/huivcoadc.toml top_ramp --corner tt_1p20V_27C`, 19 ngspice processes side by side on 8 cores. The analysis time of each run is printed as `cpu_s_*`. The 19 runs finished 26.5 minutes after they started. Before the corner-crossing repairs, with few other runs on the machine, a level took 460 to 480 s at tt and ss, and a level at reltol 1e-3 gave the same mean code within 0.07 LSB and the same control excursion within 0.01 mV (design review item W3); neither was repeated after the repairs.
 
 The row dc_codes needs the model's codes, and kvco_match, sndr and the logic and flow rows need the real-number model and the logic flow, which are not built yet.
 
 ### Mismatch
 
-With five mismatch samples, the 30 DAC elements spread by 0.094% (pooled sigma, against the 0.1% budget) and the samplers by 109 mV at the low ring crossing, about 1 ns of ring phase against 11 ns a phase state. At the zero level of the whole converter (`make offset-mismatch`, typical corner) the five samples gave offsets of 0.875, 0.031, 0.219, -1.062 and -0.281 LSB, a sigma of 0.71 LSB (3.0 mV at the input), against 0 without mismatch. `doc/mismatch.rst` has each sample.
+With five mismatch samples, the 30 DAC elements spread by 0.094% (pooled sigma, against the 0.1% budget) and the samplers by 54 mV at the low ring crossing and 62 mV at the high one (`sampler_offset`, typical corner), under 1 ns of ring phase against 11 ns a phase state. At the zero level of the whole converter (`make offset-mismatch`, typical corner) the five samples gave offsets of 0.875, 0.031, 0.219, -1.062 and -0.281 LSB, a sigma of 0.71 LSB (3.0 mV at the input), against 0 without mismatch; that run was made before the corner-crossing repairs of the sampler and the VCO pair and was not repeated after them. `doc/mismatch.rst` has each sample.
 
 ### Layout
 
@@ -67,7 +67,7 @@ The VCO pair is drawn by `layout/vco_pair.tcl` and measures 134.9 um by 96.2 um 
 
 ### Corner crossings
 
-`make crossings` runs the shortest testbench of every block at the crossings of the specification's ranges, outside CI. `doc/crossings.rst` has the results. The VCO pair's loop gain leaves its budget at three crossings (0.59 at ff, 105 C and 1.08 V, where the transconductor pair drops into triode), the front-end noise is 53 uVrms there, and the sampler decides a 1 mV input with the wrong sign at ss, -40 C and 1.32 V. These are open in `signoff/pending`.
+`make crossings` runs the shortest testbench of every block at the crossings of the specification's ranges, outside CI. `doc/crossings.rst` has the results, and the design review table (`doc/design_review.rst`, items C1 to C4) the repairs. The VCO pair's transconductor no longer drops into triode at ff, 105 C and 1.08 V (loop gain 0.962, noise 37.2 uVrms there), the sampler decides every 1 mV input with the right sign from 0.2 to 0.75 vdd, and the DAC switch stays under 0.1% of the element. The loop gain still leaves its budget with the passives' corners against the transistors' (0.839 and 1.190), and the rest frequency at ss, -40 C, 1.32 V and at ff, 105 C, 1.08 V (2.66 and 6.07 MHz). These are open in `signoff/pending`.
 
 ## Tools
 
