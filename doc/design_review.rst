@@ -213,10 +213,10 @@ cases below were found, and each is closed or listed in ``signoff/pending``.
      - Both benches are back in the sign-off configuration. Reset is
        released at 2.1 us, the ramp runs as four 32-sample segments side by
        side, each from reset with 16 samples of its own settling.
-     - ``signoff run signoff/huivcoadc.toml`` judges main_ramp (0.716 LSB at
-       tt), idd (108.56 uA at tt) and ctrl_excursion (32.84, 11.27 and
+     - ``signoff run signoff/huivcoadc.toml`` judges main_ramp (0.750 LSB at
+       tt), idd (108.35 uA at tt) and ctrl_excursion (11.37, 11.27 and
        11.46 mV at tt, ss and ff), each met in the ``signoff sim`` runs of the
-       same benches. Each run prints its analysis time and ngspice's counts
+       same benches on the design after the corner-crossing repairs. Each run prints its analysis time and ngspice's counts
        of time points and iterations.
    * - W3
      - The whole-converter decks run at reltol 5e-3 while the blocks run at
