@@ -19,6 +19,10 @@ print v(ctrl_p) v(ctrl_n) v(xvco.vbp_p) v(xvco.vbn_p) v(xvco.vbp_n) v(xvco.vbn_n
 print v(xvco.src_p) v(xvco.tail) v(xvco.cross_src_p) v(xvco.cross_tail)
 
 noise v(line_p, line_n) vdiff dec 20 1 10k 1
+* input-referred density for the datasheet
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
+
 setplot noise2
 let vn = inoise_total / 1u
 let gain = onoise_total / inoise_total

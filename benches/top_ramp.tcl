@@ -56,6 +56,9 @@ if {$failed} {
     exit 1
 }
 
+# List every recorded code for the datasheet's ramp plot
+puts "ramp codes: $codes"
+
 # Compare 16-sample means with their best straight line
 set means [measure::block_means $codes $block]
 puts "block means: [lmap mean $means {format %.2f $mean}]"
