@@ -19,5 +19,5 @@ $(LAYOUT_BUILD)/vco_pair.gds: layout/vco_pair.tcl mk/layout.mk
 
 # Draw the picture for the documentation
 layout-png: $(LAYOUT_BUILD)/vco_pair.gds
-	klayout -zz -r layout/vco_pair_png.py -rd gds=$< -rd png=doc/vco_pair_layout.png \
+	klayout -zz -r layout/vco_pair_png.rb -rd gds=$< -rd png=doc/vco_pair_layout.png \
 	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp

@@ -1,0 +1,222 @@
+# Datasheet from the last sign-off run
+
+source [file join [file dirname [info script]] plot.tcl]
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh doc/datasheet/generate.tcl SIGNOFF_BUILD OUTPUT_FOLDER"
+    exit 2
+}
+lassign $argv signoff_build output
+set corners {tt_1p20V_27C ss_1p08V_m40C ff_1p32V_105C}
+set typical tt_1p20V_27C
+
+proc slurp {path} {
+    if {![file readable $path]} {
+        error "missing input $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Read the rows of a configuration and the files it includes
+# Only the keys that the datasheet prints are kept. Every [[spec]] table
+# gives one row, named by its name key.
+proc read_rows {path} {
+    set rows {}
+    set current {}
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
+            lappend rows {*}[read_rows $included]
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            if {[dict size $current]} {lappend rows $current}
+            set current {}
+            if {$line eq {[[spec]]}} {set current [dict create stretch false]}
+            continue
+        }
+        if {![dict size $current] || ![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
+        if {[regexp {^"(.*)"$} $value -> text]} {set value $text}
+        dict set current $key $value
+    }
+    if {[dict size $current]} {lappend rows $current}
+    return $rows
+}
+
+# Read values.csv into a dict of row name to a list of corner, value, netlist
+proc read_values {path} {
+    set values [dict create]
+    set lines [split [string trim [slurp $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not start with the header of signoff's values table"
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: cannot read '$line'"
+        }
+        lassign $fields row where value unit netlist
+        if {![string is double -strict $value]} {
+            error "$path: value '$value' of $row is not a number"
+        }
+        dict lappend values $row [list $where $value $netlist]
+    }
+    return $values
+}
+
+# Read the status column of table.md by the row's about text
+proc read_status {path} {
+    set status [dict create]
+    foreach line [split [slurp $path] \n] {
+        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        if {[llength $cells] < 8 || [lindex $cells 0] in {Row ---}} continue
+        dict set status [lindex $cells 0] [lindex $cells end]
+    }
+    return $status
+}
+
+# Read figures printed as name = number from a bench log
+proc read_figures {path} {
+    set figures [dict create]
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value] && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc figure {figures name path} {
+    if {![dict exists $figures $name]} {
+        error "$path prints no $name"
+    }
+    return [dict get $figures $name]
+}
+
+proc number {value} {
+    if {$value eq ""} {return ""}
+    return [format %.4g $value]
+}
+
+proc limit_text {row} {
+    set parts {}
+    if {[dict exists $row min]} {lappend parts "at least [dict get $row min]"}
+    if {[dict exists $row max]} {lappend parts "at most [dict get $row max]"}
+    if {[dict get $row stretch] eq "true" && ![llength $parts]} {return "reported"}
+    set text [join $parts ", "]
+    if {[dict get $row stretch] eq "true"} {set text "stretch, $text"}
+    return $text
+}
+
+# Name the simulation behind a figure
+# Benches whose name starts with model run the real-number model with
+# parameters simulated in the same run. Every other bench of the converter
+# simulates the VCO pair from its extracted layout and the rest from
+# schematics, and the logic rows come from Icarus and the OpenROAD flow.
+proc source_of {config figure netlists} {
+    set bench [lindex [split $figure .] 0]
+    switch -glob -- $bench {
+        model_* {return "model"}
+        logic {return "logic in Icarus"}
+        flow {return "routed logic"}
+        top_dc - top_ramp {
+            if {$figure eq "top_dc.code_error_lsb"} {return "transistors against model"}
+            return "transistors, VCO pair extracted"
+        }
+    }
+    if {$config eq "vco_pair"} {return "extracted layout"}
+    return "[join [lsort -unique $netlists] {, }], VCO pair extracted"
+}
+
+# Build the table of one configuration
+proc row_table {config signoff_build corners typical} {
+    set folder [file join $signoff_build $config spec]
+    set values [read_values [file join $folder values.csv]]
+    set status [read_status [file join $folder table.md]]
+    set lines [list "| Row | Figure | Min | Typical | Max | Limit | Unit | From | Status |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    foreach row [read_rows signoff/$config.toml] {
+        set name [dict get $row name]
+        set about [expr {[dict exists $row about] ? [dict get $row about] : $name}]
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        set state [expr {[dict exists $status $about] ? [dict get $status $about] : "not in the run"}]
+        set least ""
+        set greatest ""
+        set typical_value ""
+        set netlists {}
+        if {[dict exists $values $name]} {
+            set all {}
+            set at_typical {}
+            foreach entry [dict get $values $name] {
+                lassign $entry where value netlist
+                lappend all $value
+                lappend netlists $netlist
+                if {[string match $typical* $where]} {lappend at_typical $value}
+            }
+            set least [tcl::mathfunc::min {*}$all]
+            set greatest [tcl::mathfunc::max {*}$all]
+            if {[llength $at_typical]} {
+                set typical_value [expr {[tcl::mathop::+ {*}$at_typical] / double([llength $at_typical])}]
+            }
+        }
+        lappend lines "| $name | $about | [number $least] | [number $typical_value] | [number $greatest] | [limit_text $row] | $unit | [source_of $config [dict get $row figure] $netlists] | $state |"
+    }
+    return [join $lines \n]
+}
+
+file mkdir $output
+set spec [file join $signoff_build huivcoadc spec]
+
+# Plot the DC transfer of every corner
+set series {}
+foreach corner $corners {
+    set log [file join $spec top_dc $corner run.log]
+    set figures [read_figures $log]
+    set points {}
+    foreach {name level} {m400 -0.4 m200 -0.2 0 0.0 p200 0.2 p400 0.4} {
+        lappend points $level [figure $figures mean_code_$name $log]
+    }
+    lappend series [dict create name "$corner, transistors" points $points style marker]
+}
+lappend series [dict create name "nominal, 240 LSB/V" points {-0.4 -96 0.4 96}]
+plot::chart [file join $output dc_transfer.png] "DC transfer, mean of 32 samples" \
+    "Differential input (V)" "Mean code (LSB)" $series
+
+# Plot the ramp at the typical corner
+set log [file join $spec top_ramp $typical run.log]
+if {![regexp -line {^ramp codes: (.*)$} [slurp $log] -> codes]} {
+    error "$log lists no ramp codes"
+}
+set points {}
+set index 0
+foreach code $codes {
+    lappend points $index $code
+    incr index
+}
+plot::chart [file join $output ramp.png] "Full-scale ramp, $typical, transistors" \
+    "Sample" "Code (LSB)" [list [dict create name "recorded codes" points $points]]
+
+# Plot the input-referred noise density of every corner
+set series {}
+foreach corner $corners {
+    set points {}
+    foreach line [split [string trim [slurp [file join $spec noise $corner noise_density.txt]]] \n] {
+        lassign $line frequency density
+        lappend points $frequency [expr {$density * 1e9}]
+    }
+    lappend series [dict create name $corner points $points]
+}
+plot::chart [file join $output noise.png] "Input-referred noise density (.noise estimate)" \
+    "Frequency (Hz)" "Density (nV/rtHz)" $series {xlog 1 ylog 1}
+
+# Write the datasheet
+set huivcoadc_table [row_table huivcoadc $signoff_build $corners $typical]
+set vco_pair_table [row_table vco_pair $signoff_build $corners $typical]
+set handle [open [file join $output datasheet.md] w]
+puts $handle "<!-- Generated by doc/datasheet/generate.tcl (make datasheet) from the last sign-off run; do not edit. -->"
+puts $handle [string map [list @HUIVCOADC@ $huivcoadc_table @VCO_PAIR@ $vco_pair_table] [slurp [file join [file dirname [info script]] datasheet.md.in]]]
+close $handle
+puts "datasheet written to [file join $output datasheet.md]"
