@@ -33,7 +33,7 @@ is still open.
        do at full scale while the DAC holds its reset code; the sampling
        domain then starts after four clock cycles without that ring. The
        top_dc levels at +/-FS start from reset on transistors and locked at
-       -95.34 and 95.06 (tt), -95.69 and 95.91 (ss), -95.78 and 95.53 (ff).
+       -95.06 and 95.34 (tt), -95.63 and 95.69 (ss), -95.78 and 95.50 (ff).
    * - R2
      - Rising and falling counters released at a random tap phase disagree
        by one cycle, and a tap edge 0.2 ns after the clock selects a counter
@@ -55,7 +55,7 @@ is still open.
      - The bias settles within 1% in 1.6 us at the typical corner with its
        VCO pair load (bias_startup, 1.1 to 1.6 us over the corners), so the
        whole-converter runs release reset at 2.1 us. top_dc prints
-       settle_residue_lsb (1.56, 0.44 and 1.56 LSB at tt, ss and ff) and the
+       settle_residue_lsb (1.44, 1.00 and 1.13 LSB at tt, ss and ff) and the
        analysis time of each level.
    * - R4
      - Five whole circuits in one deck would share one Icarus instance, and
@@ -64,8 +64,10 @@ is still open.
      - One ngspice process with one co-simulated logic instance per level,
        the five levels of a corner run side by side.
      - top_dc runs five processes side by side and prints cpu_s for each
-       level. A 26 us level takes 460 to 480 s with few other runs on the machine, about 11 minutes
-       at the plan's 36 us against its 8 (signoff/pending).
+       level. A 26 us level took 460 to 480 s with few other runs on the machine
+       before the corner-crossing repairs, about 11 minutes at the plan's
+       36 us against its 8 (signoff/pending), and 1434 to 1571 s with the 15
+       levels and 4 ramp segments side by side on 8 cores after them.
    * - R5
      - A slow tap edge passes the bridge's unknown band and reaches the
        logic as 0, x, 1, so a counter counts twice (22 LSB each time).
@@ -73,7 +75,7 @@ is still open.
      - One bridge threshold at vdd/2 (in_low equal to in_high).
      - top_dc counts the tap edges seen by the logic against the analog
        crossings of the same run (tap_edge_mismatch): no mismatch at any
-       corner (102 of 102 on each ring at tt).
+       corner (105 of 105 on each ring at tt).
    * - R6
      - Noise taken at the ring-feed bias lines misses the drain noise of the
        transistors that feed the rings.
@@ -84,7 +86,7 @@ is still open.
        each ring's two starving gate lines (vbn minus vbp, P ring minus N
        ring), which carries the drain noise of the feed diodes and of every
        mirror ahead of them, and refers it to the input through the same
-       path. vn_uvrms is 30.1, 26.7 and 34.5 uVrms at tt, ss and ff with the
+       path. vn_uvrms is 33.2, 30.0 and 37.3 uVrms at tt, ss and ff with the
        extracted VCO pair (``signoff sim signoff/huivcoadc.toml noise``). The
        main contributors by device are printed on the schematic by
        ``make noise-contributors``.
@@ -94,7 +96,7 @@ is still open.
      - risk to sndr_stretch
      - Loop gain designed within 0.85 to 1.15 at every corner.
      - The VCO pair testbench prints loop_gain_b from one coarse step on the
-       real input resistors and DAC: 0.988, 0.907 and 1.013 at tt, ss and ff
+       real input resistors and DAC: 1.027, 0.888 and 1.108 at tt, ss and ff
        on the extracted layout.
        The model's SNDR run that prints b for every mismatch sample is not
        built yet (signoff/pending).
@@ -106,10 +108,10 @@ is still open.
        50 ns, noise is paid with current and area, DAC elements stay 0.5 um
        wide.
      - The VCO pair testbench prints ctrl_delay_ns, from a DAC select edge
-       until both starving lines settle within 5%: 42.1, 48.5 and 38.0 ns at
-       tt, ss and ff on the schematic, 42.8, 49.0 and 39.7 ns on the
-       extracted layout. top_dc prints ctrl_excursion_mv at +/-FS: 32.84,
-       11.27 and 11.46 mV at tt, ss and ff.
+       until both starving lines settle within 5%: 40.8, 46.8 and 37.0 ns at
+       tt, ss and ff on the extracted layout (43.8 ns at ss on the
+       schematic). top_dc prints ctrl_excursion_mv at +/-FS: 11.37, 11.27
+       and 11.46 mV at tt, ss and ff.
    * - R9
      - A sampler input of 1 um kicks a 38 fF ring node by 16 mV, and one of
        0.15 um cannot decide within 5 ns at ss and -40 C.
