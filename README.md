@@ -55,7 +55,22 @@ The whole converter runs on transistors with the logic in co-simulation (`benche
 
 The runs are `signoff sim signoff/huivcoadc.toml top_dc --corner CORNER` and `signoff sim signoff/huivcoadc.toml top_ramp --corner tt_1p20V_27C`, 19 ngspice processes side by side on 8 cores. The analysis time of each run is printed as `cpu_s_*`. The 19 runs finished 26.5 minutes after they started. Before the corner-crossing repairs, with few other runs on the machine, a level took 460 to 480 s at tt and ss, and a level at reltol 1e-3 gave the same mean code within 0.07 LSB and the same control excursion within 0.01 mV (design review item W3); neither was repeated after the repairs.
 
-The row dc_codes needs the model's codes, and kvco_match, sndr and the logic and flow rows need the real-number model and the logic flow, which are not built yet.
+The row dc_codes needs the model's codes, kvco_match and sndr need benches of their own around the model, and the flow rows need the logic flow, none of which is built yet.
+
+### Logic around the model
+
+The logic bench runs adc_logic inside the real-number model in Icarus, with the model's design parameters and seed 1 (`signoff sim signoff/huivcoadc.toml logic --corner tt_1p20V_27C`, 2.4 s). It made 183 checks over 3170 samples and all of them passed (failures 0, reset_unknowns 0).
+
+| Case | What is checked |
+|---|---|
+| 13 DC levels from -0.4 to +0.4 V | mean of 32 samples after 16 settling within 1.5 LSB of 240 vin, and every sample within 16 LSB of it after at most 16 samples |
+| ramp from -0.4 to +0.4 V in 1024 samples | 16-sample means within 2 LSB of the ideal line (worst 0.625 LSB) |
+| ±0.6 V held for 120 samples, then 0 or ±0.4 V | code +120 or -120 with ovr asserted from the eighth sample on, then as a DC level |
+| steps from -0.4 to +0.4 V and back | as a DC level |
+| reset released at ±0.4 V, and asserted between clock edges at +0.2 and -0.3 V | reset values at every sample in reset, the first valid code within 10 samples of the release, then as a DC level |
+| start with unknown inputs | tap_p, tap_n, ph_p, ph_n and rst_n unknown until reset is asserted, then every unknown output bit at a rising clock edge counts in reset_unknowns |
+
+The planted logic fault (`tests/faults/logic_fall_copy_edge.patch`) takes the copy of the ring count on the rising tap edge instead of the falling one. With it the bench gave failures = 41.
 
 ### Mismatch
 
@@ -137,7 +152,7 @@ Where a document is cited, it is by title and section. The coarse-fine split and
 | `layout/` | the Magic script of the VCO pair and the script of its picture |
 | `rtl/` | adc_logic in SystemVerilog |
 | `benches/` | ngspice testbenches, the whole-converter scripts and their measures, and the configurations of the crossings and of the schematic-only testbenches |
-| `tests/` | tests of the measures, the logic testbench and the planted layout fault |
+| `tests/` | tests of the measures, the logic testbench and the planted layout and logic faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `doc/` | the design review table, the crossings and mismatch results, the layout picture and notes on design failures |
 
