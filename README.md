@@ -55,7 +55,7 @@ The whole converter runs on transistors with the logic in co-simulation (`benche
 
 The runs are `signoff sim signoff/huivcoadc.toml top_dc --corner CORNER` and `signoff sim signoff/huivcoadc.toml top_ramp --corner tt_1p20V_27C`, 19 ngspice processes side by side on 8 cores. The analysis time of each run is printed as `cpu_s_*`. The 19 runs finished 26.5 minutes after they started. Before the corner-crossing repairs, with few other runs on the machine, a level took 460 to 480 s at tt and ss, and a level at reltol 1e-3 gave the same mean code within 0.07 LSB and the same control excursion within 0.01 mV (design review item W3); neither was repeated after the repairs.
 
-The row dc_codes needs the model's codes, kvco_match and sndr need benches of their own around the model, and the flow rows need the logic flow, none of which is built yet.
+The row dc_codes needs the model's codes, and kvco_match and sndr need benches of their own around the model, which are not built yet.
 
 ### Logic around the model
 
@@ -71,6 +71,36 @@ The logic bench runs adc_logic inside the real-number model in Icarus, with the 
 | start with unknown inputs | tap_p, tap_n, ph_p, ph_n and rst_n unknown until reset is asserted, then every unknown output bit at a rising clock edge counts in reset_unknowns |
 
 The planted logic fault (`tests/faults/logic_fall_copy_edge.patch`) takes the copy of the ring count on the rising tap edge instead of the falling one. With it the bench gave failures = 41.
+
+### Logic flow
+
+adc_logic goes through the stock OpenROAD flow of the kit (`benches/flow.tcl`, which runs `make flow`), from synthesis to a routed and filled layout. The flow times and repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) library corners together, with a 5% early and late derate on cells and nets, and its last timing uses the extracted parasitics of the routed layout.
+
+| Row | Figure | Limit |
+|---|---|---|
+| flow_setup | 8.634 ns, worst over both corners (slow, the 10 ns budget of the sel_n outputs) | at least 0 |
+| flow_hold | 0.114 ns (fast, a code register) | at least 0 |
+| flow_violations | 0 routing DRC errors and 0 antenna nets | at most 0 |
+| logic_power | 35.6 uW at the typical library corner | reported |
+
+The run is `signoff sim signoff/huivcoadc.toml flow --corner tt_1p20V_27C`. It took 147 s of wall time (141 to 159 s over three runs) and 159 s of CPU time in the flow's steps, on two threads, most of it in detailed routing. The die is 195 um square, with 1296 cells besides fill.
+
+The power is that of the routed netlist, simulated in Icarus at 2 MS/s with its activity read back into OpenROAD. The two stand-in rings run at the typical rest frequency of 4.29 MHz and are pulled apart by a 10 kHz tone, so the codes sweep over about half of full scale. The samplers decide 10 ns after the rising clock edge. The routed netlist and the RTL gave the same range of codes in this testbench (-8 to 104).
+
+The kit has no falling-edge flip-flop, so each register on a falling edge (the DAC drive, the code and the counters' falling copies) is a rising-edge flip-flop behind a clock inverter of its own, 70 in all. Synthesis infers no latch, and the timer finds no combinational loop and no unconstrained endpoint.
+
+The constraints are in `flow/constraint.sdc`.
+
+| Clock or port | Constraint |
+|---|---|
+| clk | 500 ns |
+| tap_p, tap_n | 100 ns each, shorter than the ring period of 111 ns at over-range on the fast corner |
+| ph_p, ph_n | 2 to 50 ns after the rising clock edge |
+| sel_p, sel_n, code, ovr | launched on the falling edge, required 10 ns after it |
+| tap counters into the clock domain | at most 10 ns of path, no hold check |
+| rst_n | at most 10 ns of path into each synchroniser, no removal check |
+
+The clock domain reads a tap counter only when that counter last changed at least five ring states before the edge (25 ns at 9 MHz), and discards the other one. That is why the crossing from either tap domain is held to a path bound instead of being cut. The 10 ns bound leaves 15 ns for the two clock trees.
 
 ### Mismatch
 
@@ -96,6 +126,7 @@ The project needs these tools on the machine, as found on the chip image it is d
 | xschem | netlists of the leaf cells |
 | Magic, Netgen and KLayout | the VCO pair layout, and the DRC, LVS and extraction that `signoff` runs |
 | Tcl 8.6 with tcllib | benches, measures and tests |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the flow of adc_logic (`make flow`, the flow testbench) |
 | IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim devices, their models and Magic device generators |
 
 `.ci/run` installs the Debian packages it needs (make, tcl, tcllib) and stops if one of the tools above is missing. `bash .ci/run` in a fresh clone of commit 149e1d5, with nothing else running on the 8-core machine, took 30 min 1 s of wall time. The sign-off of the converter took 29.5 minutes of it, most of which are the 15 DC levels and 4 ramp segments running side by side, and the sign-off of the drawn VCO pair (DRC, LVS, extraction and the planted fault) well under a minute.
@@ -124,6 +155,7 @@ Both commands build what they need from source first: the netlists of the leaf c
 | `make crossings` | every block testbench at the corner crossings |
 | `make offset-mismatch` | the zero level at five mismatch samples |
 | `make noise-contributors` | the front-end noise by device, on the schematic of the VCO pair |
+| `make flow` | adc_logic through the OpenROAD flow into `build/flow` (`FLOW_CORES=2` threads), and its power at the typical corner |
 
 ## Design
 
@@ -151,6 +183,7 @@ Where a document is cited, it is by title and section. The coarse-fine split and
 | `spice/` | the SPICE levels above the leaf cells (dac, adc_core) |
 | `layout/` | the Magic script of the VCO pair and the script of its picture |
 | `rtl/` | adc_logic in SystemVerilog |
+| `flow/` | the OpenROAD flow's configuration and constraints of adc_logic, and the testbench of its power run |
 | `benches/` | ngspice testbenches, the whole-converter scripts and their measures, and the configurations of the crossings and of the schematic-only testbenches |
 | `tests/` | tests of the measures, the logic testbench and the planted layout and logic faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
