@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib top.tcl]
+source [file join [file dirname [info script]] lib model.tcl]
 
 set root [pwd]
 set corner [top::corner]
@@ -26,7 +27,24 @@ foreach {name level} $levels {
     set folder [file join $work level_$name]
     lappend jobs $name $folder [top::deck $corner $root "DC level $level V" [list 0 $level] $stop]
 }
-set outcome [top::run_all $jobs]
+set running [top::start_all $jobs]
+
+# Simulate the model's block parameters beside the levels
+# The model runs without its noise and jitter estimates, because the
+# transistor runs are noiseless transients.
+set model_work [file join $work model]
+if {[catch {
+    set params [model::extract $corner $root $model_work]
+    dict set params noise_uvrms 0
+    dict set params jitter_uvrms 0
+    set params_path [file join $model_work model.params]
+    model::write_params $params_path $params \
+        "Model parameters from the block simulations at [dict get $corner name], noise and jitter off"
+} message]} {
+    set params_path ""
+    puts "model: block simulations failed: $message"
+}
+set outcome [top::wait_all $running]
 
 # Collect every level
 set failed 0
@@ -120,6 +138,34 @@ puts "ctrl_rest_n_v = [format %.4f $rest_n]"
 puts "idd_ua = [format %.2f [expr {[dict get $results 0 idd] * 1e6}]]"
 puts "iref_ua = [format %.2f [expr {[dict get $results 0 iref] * 1e6}]]"
 puts "offset_lsb = [format %.3f [dict get $results 0 mean_code]]"
+
+# Run the model at the levels of the comparison, same start and record
+if {$params_path eq ""} {
+    puts "model: no parameters, so no code_error_lsb"
+    exit 1
+}
+set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : 1}]
+set errors {}
+if {[catch {
+    model::compile $root $model_work
+    foreach {name level} $levels {
+        if {$name ni {m200 0 p200}} continue
+        set result [model::run $model_work $params_path $seed [dict create level $level] \
+            $settle $record $top::reset_release model_$name]
+        set model_mean [measure::mean [dict get $result codes]]
+        puts "model_mean_code_$name = [format %.3f $model_mean]"
+        lappend errors [expr {abs([dict get $results $name mean_code] - $model_mean)}]
+    }
+    puts "model_loop_gain_b = [format %.4f [dict get $result loop_gain_b]]"
+} message]} {
+    puts "model: run failed: $message"
+    exit 1
+}
+if {[llength $errors] == 3} {
+    puts "code_error_lsb = [format %.3f [tcl::mathfunc::max {*}$errors]]"
+} else {
+    puts "half-scale levels not run: no code_error_lsb"
+}
 
 # Full-scale figures need both full-scale levels
 if {![dict exists $results m400] || ![dict exists $results p400]} {

@@ -216,6 +216,11 @@ proc top::start {folder deck} {
 # that each writes when it exits, because closing a pipe channel waits for
 # its process.
 proc top::run_all {jobs {poll_ms 2000}} {
+    return [wait_all [start_all $jobs] $poll_ms]
+}
+
+# Start a set of decks and return the running list for wait_all
+proc top::start_all {jobs} {
     set running {}
     foreach {name folder deck} $jobs {
         puts "$name: starting in $folder"
@@ -223,6 +228,11 @@ proc top::run_all {jobs {poll_ms 2000}} {
         start $folder $deck
         lappend running $name $folder
     }
+    return $running
+}
+
+# Wait for the runs that start_all started
+proc top::wait_all {running {poll_ms 2000}} {
     set results [dict create]
     while {[llength $running] > 0} {
         after $poll_ms
