@@ -42,6 +42,11 @@ if {[catch {
     exit 1
 }
 
+# Keep the record for the datasheet's spectrum
+set handle [open [file join $work codes.txt] w]
+puts $handle [join [dict get $result codes] \n]
+close $handle
+
 puts "model_s = [format %.1f [dict get $result seconds]]"
 puts "signal_db = [format %.2f [dict get $spectrum signal_db]]"
 puts "noise_db = [format %.2f [dict get $spectrum noise_db]]"

@@ -119,6 +119,10 @@ proc limit_text {row} {
 proc source_of {config figure netlists} {
     set bench [lindex [split $figure .] 0]
     switch -glob -- $bench {
+        model_kvco {
+            if {$config eq "vco_pair"} {return "model against extracted layout"}
+            return "model against transistors, VCO pair extracted"
+        }
         model_* {return "model"}
         logic {return "logic in Icarus"}
         flow {return "routed logic"}
@@ -128,7 +132,8 @@ proc source_of {config figure netlists} {
         }
     }
     if {$config eq "vco_pair"} {return "extracted layout"}
-    return "[join [lsort -unique $netlists] {, }], VCO pair extracted"
+    if {![llength $netlists]} {return "transistors, VCO pair extracted"}
+    return "transistors ([join [lsort -unique $netlists] {, }]), VCO pair extracted"
 }
 
 # Build the table of one configuration
@@ -173,7 +178,7 @@ set spec [file join $signoff_build huivcoadc spec]
 # Plot the DC transfer of every corner
 set series {}
 foreach corner $corners {
-    set log [file join $spec top_dc $corner run.log]
+    set log [file join $spec top_dc $corner command.log]
     set figures [read_figures $log]
     set points {}
     foreach {name level} {m400 -0.4 m200 -0.2 0 0.0 p200 0.2 p400 0.4} {
@@ -186,7 +191,7 @@ plot::chart [file join $output dc_transfer.png] "DC transfer, mean of 32 samples
     "Differential input (V)" "Mean code (LSB)" $series
 
 # Plot the ramp at the typical corner
-set log [file join $spec top_ramp $typical run.log]
+set log [file join $spec top_ramp $typical command.log]
 if {![regexp -line {^ramp codes: (.*)$} [slurp $log] -> codes]} {
     error "$log lists no ramp codes"
 }
@@ -211,6 +216,81 @@ foreach corner $corners {
 }
 plot::chart [file join $output noise.png] "Input-referred noise density (.noise estimate)" \
     "Frequency (Hz)" "Density (nV/rtHz)" $series {xlog 1 ylog 1}
+
+# Read one key of a model parameter file as a list of numbers
+proc param_list {path key} {
+    foreach line [split [slurp $path] \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line #] 0]]
+        if {[lindex $words 0] eq $key} {
+            set values [lrange $words 1 end]
+            foreach value $values {
+                if {![string is double -strict $value]} {
+                    error "$path: $key holds '$value'"
+                }
+            }
+            return $values
+        }
+    }
+    error "$path has no $key"
+}
+
+# Find the run folder of a bench at a corner that holds a file
+# A bench with mismatch samples has a folder for each, so the first one in
+# sorted order that names the corner is taken.
+proc run_folder {spec bench corner file} {
+    set found {}
+    set queue [list [file join $spec $bench]]
+    while {[llength $queue]} {
+        set queue [lassign $queue folder]
+        if {[file exists [file join $folder $file]] && [string match *$corner* $folder]} {
+            lappend found $folder
+        }
+        lappend queue {*}[glob -nocomplain -type d -directory $folder *]
+    }
+    if {![llength $found]} {
+        error "no run of $bench at $corner with $file in $spec"
+    }
+    return [lindex [lsort $found] 0]
+}
+
+# Plot the tuning tables of the model at every corner
+set series {}
+foreach corner $corners {
+    set path [file join [run_folder $spec model_kvco $corner model.params] model.params]
+    set voltages [param_list $path tune_vd]
+    foreach ring {p n} {
+        set points {}
+        foreach voltage $voltages frequency [param_list $path tune_f_$ring] {
+            lappend points [expr {$voltage * 1e3}] [expr {$frequency / 1e6}]
+        }
+        lappend series [dict create name "ring [string toupper $ring], $corner" points $points]
+    }
+}
+plot::chart [file join $output tuning.png] "Ring frequencies over the control voltage, extracted VCO pair" \
+    "Differential control voltage ctrl_p - ctrl_n (mV)" "Frequency (MHz)" $series
+
+# Plot the model's output spectrum at -6 dBFS
+package require math::fourier
+set folder [run_folder $spec model_sndr $typical codes.txt]
+set codes [split [string trim [slurp [file join $folder codes.txt]]] \n]
+set count [llength $codes]
+if {$count < 1024 || ($count & ($count - 1))} {
+    error "[file join $folder codes.txt] holds $count codes, not a power of two"
+}
+set bins [math::fourier::dft $codes]
+set full_scale [expr {96.0 * 96.0 / 2.0}]
+set sample_rate 2e6
+set points {}
+for {set k 1} {$k < $count / 2} {incr k} {
+    lassign [lindex $bins $k] re im
+    set power [expr {2.0 * ($re * $re + $im * $im) / (double($count) * $count)}]
+    lappend points [expr {$k * $sample_rate / $count}] [expr {10.0 * log10(max($power, 1e-30) / $full_scale)}]
+}
+set sndr [figure [read_figures [file join $folder command.log]] sndr_db [file join $folder command.log]]
+plot::chart [file join $output spectrum.png] \
+    "Model output spectrum, -6 dBFS tone, $typical, SNDR [format %.1f $sndr] dB in 10 kHz" \
+    "Frequency (Hz)" "Power (dBFS per bin, rectangular window)" \
+    [list [dict create name "$count samples at 2 MS/s" points $points]] {xlog 1 ymin -160 ymax 0}
 
 # Write the datasheet
 set huivcoadc_table [row_table huivcoadc $signoff_build $corners $typical]
