@@ -130,7 +130,7 @@ configuration has one.
      - Circuit
      - Parameters
    * - dc
-     - rin_pair and 30 dac_cell instances at the rest point, 15 rotations of the select pattern
+     - rin_pair and the dac level of the converter, both control nodes held at 0.45 V and at 0.65 V, the selects set by the coarse code from -8 to 7 as the logic sets them
      - rin_p, rin_n, element conductances
    * - tune_high, tune_rest, tune_low
      - VCO pair with its sampler-input and tap loads behind rin_pair and the dac, at coarse codes 3 to -4 with the inputs at vcm
@@ -147,7 +147,10 @@ at 3 and -4), and its frequencies are counted after 0.25 us over whole
 cycles of every ring node, rising and falling, so that a ring of about
 1.4 MHz still shows a whole cycle on some node. The control voltage is
 averaged over the same window. A ring with no whole cycle on any node is
-entered as stopped. The control-path
+entered as stopped. Each element's
+conductances come from its step between the two coarse codes that switch it,
+at both held voltages, so an element is seen through its own select and
+output wiring in the level netlist. The control-path
 delay is taken from the two starving lines of ring P as in the VCO pair
 testbench, averaged over one ripple period. These transients run at
 ``reltol=1e-3`` to keep the benches inside their CPU budget. Each deck draws
