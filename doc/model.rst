@@ -139,7 +139,7 @@ configuration has one.
      - the front end of the noise testbench, sparse solver
      - noise_uvrms
    * - sampler
-     - one sampler with the clock buffer and 21 other samplers, 1 mV after 100 mV of the other sign
+     - one sampler with the clock buffer and 21 other samplers, 300 mV after 300 mV of the other sign (a 1 mV input is decided the wrong way by the offset of a mismatch sample; the 1 mV decision is the sampler testbench's figure)
      - decision_delay
 
 Each level of the tuning decks holds 1 us (1.25 us at codes 2 and -3, 1.5 us

@@ -476,8 +476,10 @@ proc model::sampler_deck {corner} {
     lappend lines "vsupply vdd 0 pwl(0 0 100n {vdd})" "vhalf half_vdd 0 {vdd/2}"
     lappend lines "vclock clock_source 0 pwl(0 0 200n 0 200.2n {0.2*vdd} 200.4n {0.4*vdd} 200.6n {0.6*vdd} 200.8n {0.8*vdd} 201n {vdd} 450n {vdd} 451n 0 700n 0 700.2n {0.2*vdd} 700.4n {0.4*vdd} 700.6n {0.6*vdd} 700.8n {0.8*vdd} 701n {vdd} 701.4n {vdd} 701.8n {vdd} 702.2n {vdd} 702.6n {vdd} 703n {vdd} 704n {vdd} 705n {vdd} 706n {vdd} 708n {vdd} 710n {vdd} 714n {vdd} 718n {vdd})"
     lappend lines "rclock clock_source clk_in 1k" "xbuffer vdd 0 clk_in clk clk_buf" "xwire clk 0 cap_cmim w=8u l=8u"
-    lappend lines "vinp source_p 0 pwl(0 {0.5*vdd-0.05} 500n {0.5*vdd-0.05} 501n {0.5*vdd+0.0005})"
-    lappend lines "vinn source_n 0 pwl(0 {0.5*vdd+0.05} 500n {0.5*vdd+0.05} 501n {0.5*vdd-0.0005})"
+    lappend lines "* 300 mV decisions of both signs, because the offset of a mismatch sample"
+    lappend lines "* (tens of millivolts) decides a 1 mV input the wrong way"
+    lappend lines "vinp source_p 0 pwl(0 {0.5*vdd-0.15} 500n {0.5*vdd-0.15} 501n {0.5*vdd+0.15})"
+    lappend lines "vinn source_n 0 pwl(0 {0.5*vdd+0.15} 500n {0.5*vdd+0.15} 501n {0.5*vdd-0.15})"
     lappend lines "xrp source_p inp 0 rppd w=0.5u l=192u" "xrn source_n inn 0 rppd w=0.5u l=192u"
     lappend lines "xcp inp 0 cap_cmim w=8u l=8u" "xcn inn 0 cap_cmim w=8u l=8u"
     lappend lines "xdut vdd 0 clk inp inn q sampler" "xq q 0 cap_cmim w=1.8u l=1.8u"
@@ -562,7 +564,7 @@ proc model::extract {corner root work {extra {}}} {
     set noise [figure [log_figures [file join $work noise]] vn_uvrms]
     set sampler [log_figures [file join $work sampler]]
     if {[figure $sampler q_before] > [dict get $corner vdd] / 2.0} {
-        error "sampler did not take the 100 mV decision before the 1 mV one"
+        error "sampler did not take the first 300 mV decision"
     }
     set decision [figure $sampler decision]
     if {$decision <= 0 || $decision > $period / 2.0} {
