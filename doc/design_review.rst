@@ -229,8 +229,18 @@ cases below were found, and each is closed or listed in ``signoff/pending``.
        0.000 and 96.094 against 0.000 and 96.031, control excursion 11.13 mV
        in both (within 0.07 LSB and 0.01 mV), at 1868 and 1881 s of analysis
        time against 461 and 473 s.
-       The comparison was run on the design before the repairs of the
-       corner crossings below and was not repeated after them.
+       That comparison was made on the design before the repairs of the
+       corner crossings below. Repeated on the repaired design
+       (``TOP_DC_LEVELS=p400 signoff sim signoff/huivcoadc.toml top_dc
+       --corner tt_1p20V_27C`` with the option set of the whole-converter
+       runs at reltol 5e-3, 2e-3 and 1e-3), the mean codes at +0.4 V were
+       95.344, 95.031 and 95.062 and the control excursion 11.368, 11.368
+       and 11.370 mV. The 0 V level gave 0.000, 0.031 and 0.000. The
+       excursion agrees within 0.01 mV, but the +0.4 V mean at 5e-3 differs
+       from the one at 1e-3 by 0.28 LSB, over the 0.25 LSB that was asked
+       for, while 2e-3 agrees within 0.031 LSB. The whole-converter runs
+       still use 5e-3, because 2e-3 took about twice the analysis time, and
+       the item is open in ``signoff/pending``.
    * - W4
      - Leaf schematics were written by a script, so they could not be
        opened and edited as the sources of the design.

@@ -22,6 +22,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The project
 
 ## Results
 
+The datasheet, `doc/datasheet/datasheet.md`, holds every row of the specification with its minimum, typical and maximum over the corners and samples, as the last `signoff run` of both configurations printed them, each marked as model, transistors or logic, with the main curves. `make datasheet` builds it from those runs. The tables below give the figures of single `signoff sim` runs while designing, each with the run that made it.
+
 The VCO pair is simulated from its drawn and extracted layout in every bench (capacitance only, `signoff extract`), and the other blocks from their schematics with estimated wire loads. Each figure names the testbench run that made it: `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the committed design. The rows gave the same figures in `signoff run signoff/huivcoadc.toml` of the CI run below. The budget benches (vco_pair, sampler, clk_buf, dac_mismatch, sampler_offset) hold no row, so `signoff run` skips them and their figures come from `signoff sim` alone.
 
 | Row or budget | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit | Run |
@@ -53,9 +55,14 @@ The whole converter runs on transistors with the logic in co-simulation (`benche
 | main_ramp: inl_lsb of the 16-sample means (span 166.56 LSB) | 0.750 | | | at most 2 |
 | analysis time of each level or ramp segment, 19 runs side by side | 1489 to 1528 s | 1434 to 1472 s | 1541 to 1571 s | |
 
-The runs are `signoff sim signoff/huivcoadc.toml top_dc --corner CORNER` and `signoff sim signoff/huivcoadc.toml top_ramp --corner tt_1p20V_27C`, 19 ngspice processes side by side on 8 cores. The analysis time of each run is printed as `cpu_s_*`. The 19 runs finished 26.5 minutes after they started. Before the corner-crossing repairs, with few other runs on the machine, a level took 460 to 480 s at tt and ss, and a level at reltol 1e-3 gave the same mean code within 0.07 LSB and the same control excursion within 0.01 mV (design review item W3); neither was repeated after the repairs.
+The runs are `signoff sim signoff/huivcoadc.toml top_dc --corner CORNER` and `signoff sim signoff/huivcoadc.toml top_ramp --corner tt_1p20V_27C`, 19 ngspice processes side by side on 8 cores. The analysis time of each run is printed as `cpu_s_*`. The 19 runs finished 26.5 minutes after they started. Before the corner-crossing repairs, with few other runs on the machine, a level took 460 to 480 s at tt and ss. On the repaired design the +0.4 V level at tt gave a mean code of 95.344 at reltol 5e-3, 95.031 at 2e-3 and 95.062 at 1e-3, with the same control excursion within 0.01 mV, so the loose tolerance moves a 32-sample mean by 0.28 LSB there (design review item W3, open in `signoff/pending`).
 
-The row dc_codes needs the model's codes, and kvco_match and sndr need benches of their own around the model, which are not built yet.
+### Real-number model
+
+`model/huivcoadc_model.sv` is the loop written as its equations in SystemVerilog, with the very adc_logic of `rtl/` inside it. `doc/model.rst` describes its equations, its parameter file and its benches. Every bench that uses the model first simulates the block parameters at its own corner and mismatch sample (`benches/lib/model.tcl`): the input resistors, each DAC element through the level netlist of the DAC, the tuning table of both rings on the extracted VCO pair, the control-path and tap delays, the sampler decision and the input-referred noise of the noise testbench. The model adds that noise and a ring jitter estimate of 15 uVrms as seeded Gaussian sources.
+
+@MODEL_TABLE@
+
 
 ### Logic around the model
 
@@ -102,6 +109,17 @@ The constraints are in `flow/constraint.sdc`.
 
 The clock domain reads a tap counter only when that counter last changed at least five ring states before the edge (25 ns at 9 MHz), and discards the other one. That is why the crossing from either tap domain is held to a path bound instead of being cut. The 10 ns bound leaves 15 ns for the two clock trees.
 
+### Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/dac_select_wiring.patch` | DAC element p6 wired to the select of p5 in the DAC level | the row sndr (the model's SNDR fell from 66.26 to 26.18 dB at tt in `signoff sim ... model_sndr --samples 0`) |
+| `tests/faults/bias_startup_kick_gate.patch` | the gate of the bias reference's start-up kick device on ngate | the row bias_release_current (no current after release from the zero-current state at tt) |
+| `tests/faults/logic_fall_copy_edge.patch` | the falling-edge copy of a ring count taken on the rising edge | the row logic_bench (41 failed checks) |
+| `tests/faults/vco_pair_stage_via.patch` | a via left out in every ring stage of the VCO pair layout | LVS of `signoff/vco_pair.toml` |
+
 ### Mismatch
 
 With five mismatch samples, the 30 DAC elements spread by 0.094% (pooled sigma, against the 0.1% budget) and the samplers by 54 mV at the low ring crossing and 62 mV at the high one (`sampler_offset`, typical corner), under 1 ns of ring phase against 11 ns a phase state. At the zero level of the whole converter (`make offset-mismatch`, typical corner) the five samples gave offsets of 0.875, 0.031, 0.219, -1.062 and -0.281 LSB, a sigma of 0.71 LSB (3.0 mV at the input), against 0 without mismatch; that run was made before the corner-crossing repairs of the sampler and the VCO pair and was not repeated after them. `doc/mismatch.rst` has each sample.
@@ -125,7 +143,8 @@ The project needs these tools on the machine, as found on the chip image it is d
 | Icarus Verilog 13 | the logic testbench and the co-simulated logic image |
 | xschem | netlists of the leaf cells |
 | Magic, Netgen and KLayout | the VCO pair layout, and the DRC, LVS and extraction that `signoff` runs |
-| Tcl 8.6 with tcllib | benches, measures and tests |
+| Tcl 8.6 with tcllib | benches, measures, tests and the datasheet generator |
+| ImageMagick with fontconfig and the DejaVu fonts | the datasheet's plots |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the flow of adc_logic (`make flow`, the flow testbench) |
 | IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim devices, their models and Magic device generators |
 
@@ -155,6 +174,7 @@ Both commands build what they need from source first: the netlists of the leaf c
 | `make crossings` | every block testbench at the corner crossings |
 | `make offset-mismatch` | the zero level at five mismatch samples |
 | `make noise-contributors` | the front-end noise by device, on the schematic of the VCO pair |
+| `make datasheet` | `doc/datasheet/datasheet.md` and its plots from the last `signoff run` of both configurations in `build/signoff`, running them first where the build has none |
 | `make flow` | adc_logic through the OpenROAD flow into `build/flow` (`FLOW_CORES=2` threads), and its power at the typical corner |
 
 ## Design
@@ -183,11 +203,12 @@ Where a document is cited, it is by title and section. The coarse-fine split and
 | `spice/` | the SPICE levels above the leaf cells (dac, adc_core) |
 | `layout/` | the Magic script of the VCO pair and the script of its picture |
 | `rtl/` | adc_logic in SystemVerilog |
+| `model/` | the real-number model of the loop, its testbenches and the design-target parameters |
 | `flow/` | the OpenROAD flow's configuration and constraints of adc_logic, and the testbench of its power run |
 | `benches/` | ngspice testbenches, the whole-converter scripts and their measures, and the configurations of the crossings and of the schematic-only testbenches |
 | `tests/` | tests of the measures, the logic testbench and the planted layout and logic faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `doc/` | the design review table, the crossings and mismatch results, the layout picture and notes on design failures |
+| `doc/` | the datasheet and its generator, the model's description, the design review table, the crossings and mismatch results, the layout picture and notes on design failures |
 
 ## Open items
 
