@@ -26,7 +26,11 @@ is still open.
        over-range flag. The excess phase is discarded while the code is
        saturated, so the loop relocks within 16 samples even at the edge of
        the DAC range.
-     - Logic testbench (``make test-logic``): reset released at +/-FS, a
+     - The logic testbench around the real-number model (``logic``, rows
+       logic_bench and logic_reset) releases reset at +/-FS, holds
+       +/-1.5 FS for 120 samples and comes back, and steps from -FS to +FS,
+       each against its expected codes. Logic testbench (``make
+       test-logic``): reset released at +/-FS, a
        -FS to +FS step, +/-1.5 FS and back to 0, +/-6, +/-7 and +/-7.5
        coarse steps, each at loop gains 0.85, 1 and 1.15. The ring model of
        the testbench stops when the drive starves it, as the transistor rings
@@ -98,8 +102,13 @@ is still open.
      - The VCO pair testbench prints loop_gain_b from one coarse step on the
        real input resistors and DAC: 1.027, 0.888 and 1.108 at tt, ss and ff
        on the extracted layout.
-       The model's SNDR run that prints b for every mismatch sample is not
-       built yet (signoff/pending).
+       The model's SNDR testbench prints the model's b beside sndr_db for
+       every corner and mismatch sample: 0.877 to 0.893 at ss_1p08V_m40C
+       over five samples, with 60.83 to 62.64 dB (``signoff sim
+       signoff/huivcoadc.toml model_sndr --corner ss_1p08V_m40C``). The
+       stretch row is missed, because the shape of the tuning table leaves
+       more error in band than the remainder leak (note "Model SNDR: limited
+       by the tuning table").
    * - R8
      - Mirrors sized for flicker noise put two 50 to 90 ns poles in the
        control path, and the loop cycles with a 53 mV control swing.
@@ -111,7 +120,8 @@ is still open.
        until both starving lines settle within 5%: 40.8, 46.8 and 37.0 ns at
        tt, ss and ff on the extracted layout (43.8 ns at ss on the
        schematic). top_dc prints ctrl_excursion_mv at +/-FS: 11.37, 11.27
-       and 11.46 mV at tt, ss and ff.
+       and 11.46 mV at tt, ss and ff. model_kvco prints the delay that the
+       model takes from its own block simulation (ctrl_delay_ns).
    * - R9
      - A sampler input of 1 um kicks a 38 fF ring node by 16 mV, and one of
        0.15 um cannot decide within 5 ns at ss and -40 C.
