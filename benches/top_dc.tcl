@@ -145,7 +145,8 @@ if {$params_path eq ""} {
     exit 1
 }
 set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : 1}]
-set errors {}
+set transistor_means {}
+set model_means {}
 if {[catch {
     model::compile $root $model_work
     foreach {name level} $levels {
@@ -154,15 +155,16 @@ if {[catch {
             $settle $record $top::reset_release model_$name]
         set model_mean [measure::mean [dict get $result codes]]
         puts "model_mean_code_$name = [format %.3f $model_mean]"
-        lappend errors [expr {abs([dict get $results $name mean_code] - $model_mean)}]
+        lappend transistor_means [dict get $results $name mean_code]
+        lappend model_means $model_mean
     }
     puts "model_loop_gain_b = [format %.4f [dict get $result loop_gain_b]]"
 } message]} {
     puts "model: run failed: $message"
     exit 1
 }
-if {[llength $errors] == 3} {
-    puts "code_error_lsb = [format %.3f [tcl::mathfunc::max {*}$errors]]"
+if {[llength $model_means] == 3} {
+    puts "code_error_lsb = [format %.3f [measure::largest_difference $transistor_means $model_means]]"
 } else {
     puts "half-scale levels not run: no code_error_lsb"
 }

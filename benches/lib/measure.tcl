@@ -233,3 +233,19 @@ proc measure::count_near {events time tolerance} {
     }
     return $count
 }
+
+# Largest difference between two lists of mean codes, pair by pair
+proc measure::largest_difference {first second} {
+    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
+        error "[llength $first] codes against [llength $second]"
+    }
+    set largest 0.0
+    foreach a $first b $second {
+        if {![string is double -strict $a] || ![string is double -strict $b]} {
+            error "'$a' or '$b' is not a number"
+        }
+        set difference [expr {abs($a - $b)}]
+        if {$difference > $largest} {set largest $difference}
+    }
+    return $largest
+}

@@ -32,6 +32,22 @@ test largest_deviation-2 {positive excursion larger} {
     format %.4f [measure::largest_deviation {0 1 2 3 4} {0.5 0.45 0.5 0.56 0.5} 0 4 0.5]
 } 0.0600
 
+test largest_difference-1 {largest pair first, model above} {
+    measure::largest_difference {-48.0 0.0 47.5} {-47.0 0.25 47.25}
+} 1.0
+
+test largest_difference-2 {largest pair last, transistors above} {
+    measure::largest_difference {-48.0 0.0 48.5} {-47.75 0.0 47.0}
+} 1.5
+
+test largest_difference-3 {lists of different length fail} -body {
+    measure::largest_difference {1 2 3} {1 2}
+} -returnCodes error -match glob -result {*codes against*}
+
+test largest_difference-4 {garbled code fails} -body {
+    measure::largest_difference {1 x} {1 2}
+} -returnCodes error -match glob -result {*not a number*}
+
 test largest_magnitude-1 {negative first} {
     measure::largest_magnitude {-3 1 2}
 } -3
