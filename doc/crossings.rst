@@ -115,6 +115,11 @@ passive crossings and its rest frequency at the cold crossing and at
      - meets
      - meets
      - meets (0.081 % with the 10u switch)
+   * - model SNDR
+     - not run
+     - not run
+     - 67.55 dB, meets the row sndr
+     - 62.27 dB, meets the row sndr
 
 The ``noise`` testbench once did not complete on the extracted VCO pair,
 because it named devices of the schematic. It now keeps its breakdown by
@@ -582,3 +587,31 @@ largest where the switch is slow and the element is short, at
 slow corner). With the first 8u PMOS it reached 0.1008 % there, and the
 switch is now 10u wide, as the note "dac crossings: switch share with the bcs
 rppd" tells. The table shows the 10u switch.
+
+Model SNDR
+----------
+
+The real-number model's SNDR testbench was run at the two passive
+crossings, where the loop gain of the VCO pair leaves its budget, to see
+whether the row sndr still holds there (``signoff sim benches/crossings.toml
+model_sndr --corner CORNER``, no mismatch). It was not run at the other two
+crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - loop_gain_b of the model
+     - sndr_db
+     - Row sndr (60 dB)
+   * - ``ff_1p32V_105C_passives_wcs``
+     - 0.8297
+     - 67.55
+     - meets
+   * - ``ss_1p08V_m40C_passives_bcs``
+     - 1.1897
+     - 62.27
+     - meets
+
+Both are inside the 60 dB of the row and below the 70 dB of the stretch row,
+as at the sign-off corners (note "Model SNDR: limited by the tuning table").
