@@ -63,13 +63,13 @@ The runs are `signoff sim signoff/huivcoadc.toml top_dc --corner CORNER` and `si
 
 | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit | Run |
 |---|---|---|---|---|---|
-| code_error_lsb: transistor mean codes at 0 and ±0.2 V against the model's | 0.500 | | | at most 2 | top_dc with `TOP_DC_LEVELS="m200 p200"` |
+| code_error_lsb: transistor mean codes at 0 and ±0.2 V against the model's | 0.500 | | 0.750 | at most 2 | top_dc with `TOP_DC_LEVELS="m200 p200"` |
 | error_pct: model VCO gain against the transistors' | 1.550 | 1.504 | 1.313 | at most 3 | model_kvco |
 | sndr_db, no mismatch | 66.26 | 61.97 | 67.49 | at least 60, stretch 70 | model_sndr `--samples 0` |
 | sndr_db, five mismatch samples | | 60.83 to 62.64 | | at least 60, stretch 70 | model_sndr |
 | loop_gain_b of the model, no mismatch | 1.0165 | 0.8854 | 1.0922 | | model_sndr `--samples 0` |
 
-Each run is `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the committed design. At the typical corner the model's mean codes were -48.062, 0 and 48.031 against -48.031, 0 and 47.531 on transistors. The block simulations of one model run took 99 to 126 s of analysis time and the model's 2^15-sample record 21 to 34 s. The SNDR row holds at ss_1p08V_m40C with less than 1 dB to spare and the stretch row is missed at every corner, because of the shape of the tuning table (note "Model SNDR: limited by the tuning table").
+Each run is `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the committed design. The model's mean codes at -0.2, 0 and +0.2 V were -48.062, 0 and 48.031 at tt against -48.031, 0 and 47.531 on transistors, and -48.250, 0 and 48.000 at ff against -47.500, 0 and 47.750. The block simulations of one model run took 99 to 126 s of analysis time and the model's 2^15-sample record 21 to 34 s. The SNDR row holds at ss_1p08V_m40C with less than 1 dB to spare and the stretch row is missed at every corner, because of the shape of the tuning table (note "Model SNDR: limited by the tuning table").
 
 
 ### Logic around the model
