@@ -120,7 +120,7 @@ proc source_of {config figure netlists} {
     set bench [lindex [split $figure .] 0]
     switch -glob -- $bench {
         model_kvco {
-            if {$config eq "vco_pair"} {return "model against extracted layout"}
+            if {$config eq "vco_pair"} {return "model against the extracted VCO pair, the other blocks from schematics"}
             return "model against transistors, VCO pair extracted"
         }
         model_* {return "model"}
