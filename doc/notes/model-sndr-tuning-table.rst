@@ -30,11 +30,26 @@ tone the control voltage crosses the kinks at +/-21.5 mV, so how much of the
 error is the real compression of the transconductor and how much the kinks
 of the interpolation is not yet known.
 
+Attempts
+--------
+
+1. Three more table points near rest, at vd of about -43, 0 and +43 mV
+   (inputs of +/-33.4 mV at codes 0 and -1 in the rest deck), with the test
+   points of ``model_kvco`` moved to about -11 and -32 mV and their input
+   step cut to 12.5 mV so that they stay between table points. The model's
+   SNDR without mismatch rose from 66.26 to 68.73 dB at tt_1p20V_27C and
+   from 61.97 to 66.40 dB at ss_1p08V_m40C, so much of the error was the
+   kinks of the interpolation. But model_kvco then missed its row at
+   ss_1p08V_m40C with 3.565 %, because a chord across a 21.5 mV segment no
+   longer follows the curved transistor table closely enough at the shorter
+   step. The change was not adopted (runs in ``signoff sim`` at tt and ss,
+   ``--samples 0``).
+
 Fix
 ---
 
-Not made yet. The next attempt is a table with points between the coarse
-codes near rest (an input offset at codes 0 and -1), with the test points of
-``model_kvco`` moved off the new points, and then, if the compression is
-real, more degeneration in the transconductor. The stretch row stays in the
-open items.
+Not made yet. The next attempts are a smooth interpolation of the table in
+the model, which keeps the gain between points continuous, and then, if the
+compression is real, more degeneration in the transconductor. The stretch
+row stays in the open items with its best figure, 68.73 dB at tt from the
+first attempt and 68.27 dB from the sign-off run of the committed design.
