@@ -216,7 +216,7 @@ module huivcoadc_model (
       end else if (index <= 14) begin
         expect_count(key, ELEMENTS);
         for (int k = 0; k < ELEMENTS; k++)
-          elements[index - 11][k] = positive(key, number_at(k + 1));
+          elements[index - 11][k] = not_negative(key, number_at(k + 1));
       end else begin
         if (word_count - 1 < 2 || word_count - 1 > TABLE_MAX)
           $fatal(1, "%s line %0d: %s takes 2 to %0d values, not %0d", path, params_line,

@@ -556,7 +556,9 @@ proc model::extract {corner root work {extra {}}} {
     foreach side {p n} {
         dict set params rin_$side [figure $figures rin_$side]
         foreach state {high low} {
-            dict set params dac_g_${state}_$side [lmap k [lsequence $elements] {figure $figures g_${state}_$side$k}]
+            dict set params dac_g_${state}_$side [lmap k [lsequence $elements] {
+                zero_floor [figure $figures g_${state}_$side$k]
+            }]
         }
     }
 
@@ -612,6 +614,20 @@ proc model::extract {corner root work {extra {}}} {
     dict set params tune_f_p [lmap point $points {dict get $point fp}]
     dict set params tune_f_n [lmap point $points {dict get $point fn}]
     return $params
+}
+
+# Conductance of an element, numerical zero taken as none
+# An element that nothing switches reads a step of a few 1e-16 S of either
+# sign from the DC solution, and is entered as 0. A larger negative value is
+# an error.
+proc model::zero_floor {conductance} {
+    if {abs($conductance) < 1e-12} {
+        return 0.0
+    }
+    if {$conductance < 0.0} {
+        error "negative element conductance $conductance S"
+    }
+    return $conductance
 }
 
 proc model::lsequence {count} {

@@ -197,4 +197,17 @@ test model_params-5 {the model stops on a missing file} {
     list $status [regexp {cannot be read} $output]
 } {1 1}
 
+# Element conductances
+test zero_floor-1 {numerical zero of either sign reads as none} {
+    list [model::zero_floor -1.66e-16] [model::zero_floor 3.5e-15]
+} {0.0 0.0}
+
+test zero_floor-2 {a real conductance passes unchanged} {
+    model::zero_floor 1.88e-06
+} 1.88e-06
+
+test zero_floor-3 {a negative conductance fails} -body {
+    model::zero_floor -1.0e-7
+} -returnCodes error -match glob -result {*negative element conductance*}
+
 cleanupTests
