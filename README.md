@@ -156,7 +156,7 @@ The project needs these tools on the machine, as found on the chip image it is d
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the flow of adc_logic (`make flow`, the flow testbench) |
 | IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim devices, their models and Magic device generators |
 
-`.ci/run` installs the Debian packages it needs (make, tcl, tcllib) and stops if one of the tools above is missing. `bash .ci/run` in a fresh clone of commit 149e1d5, with nothing else running on the 8-core machine, took 30 min 1 s of wall time. The sign-off of the converter took 29.5 minutes of it, most of which are the 15 DC levels and 4 ramp segments running side by side, and the sign-off of the drawn VCO pair (DRC, LVS, extraction and the planted fault) well under a minute.
+`.ci/run` installs the Debian packages it needs (make, tcl, tcllib, imagemagick, fontconfig, fonts-dejavu-core) and stops if one of the tools above is missing. `bash .ci/run` in a fresh clone of commit 34ffd7c, with nothing else running on the 8-core machine, took 55 min 15 s of wall time. The rows of the converter took 2565 s of it, with the 15 DC levels, the 4 ramp segments, the 15 model SNDR runs and the flow side by side, its planted faults 606 s, and the sign-off of the drawn VCO pair about 2 minutes. That run failed on the planted DAC fault alone, because the model stopped on an element conductance of -1.7e-16 S in 6 of the 15 faulted runs; the model now enters such an element as zero conductance. The datasheet in `doc/datasheet` was built by that run.
 
 ## Getting started
 
