@@ -88,7 +88,7 @@ if {!$done} {
 if {[llength $garbled] > 0} {
     fail "unreadable figure lines: [join $garbled {; }]"
 }
-foreach name {samples checks failures reset_unknowns} {
+foreach name {samples checks failures reset_unknowns first_valid_sample} {
     if {![dict exists $figures $name]} {
         fail "no $name in the log"
     }
@@ -100,6 +100,6 @@ if {[dict get $figures failures] != $fail_lines} {
     fail "$fail_lines FAIL lines against failures = [dict get $figures failures]"
 }
 
-foreach name {samples checks failures reset_unknowns} {
+foreach name {samples checks failures reset_unknowns first_valid_sample} {
     puts "$name = [dict get $figures $name]"
 }

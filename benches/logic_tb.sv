@@ -75,6 +75,7 @@ module logic_tb;
   integer reset_unknowns;
   bit     watch_unknowns;
   real    input_volts;
+  integer first_valid_sample;
 
   // Record one check
   task automatic check(input bit ok, input string what);
@@ -233,9 +234,16 @@ module logic_tb;
   endtask
 
   // Release reset and judge the start
+  // Sample n after the release is the n-th falling clock edge after rst_n
+  // rises, and its code is recorded at the rising edge that follows, so
+  // sample 1 is record index released. The start is settled from the first
+  // sample after which every code is valid and within LOCK_BAND, the
+  // per-sample band of the DC levels, of the mean of the start's record.
   task automatic release_reset(input real volts);
     integer released;
     integer first;
+    integer settled;
+    real    final_code;
     rst_n = 1'b1;
     released = sample_count;
     run_samples(START_LIMIT + SETTLE + RECORD);
@@ -246,8 +254,24 @@ module logic_tb;
     check(first - released <= START_LIMIT,
           $sformatf("first valid code %0d samples after the release, more than %0d",
                     first - released, START_LIMIT));
-    if (first + SETTLE + RECORD <= sample_count)
+    if (first + SETTLE + RECORD <= sample_count) begin
       judge_level("start", first, volts);
+
+      // Find the first settled sample
+      final_code = mean_code(first + SETTLE, RECORD);
+      settled = sample_count;
+      for (int n = sample_count - 1; n >= released; n--) begin
+        if (!valid_record[n] || code_record[n] > final_code + LOCK_BAND
+            || code_record[n] < final_code - LOCK_BAND)
+          break;
+        settled = n;
+      end
+      $display("  settled from sample %0d after the release, around code %.3f",
+               settled - released + 1, final_code);
+      if (settled - released + 1 > first_valid_sample)
+        first_valid_sample = settled - released + 1;
+    end else
+      check(1'b0, "start record too short to find the first settled sample");
   endtask
 
   // Unknown inputs until reset, then the first start
@@ -391,6 +415,7 @@ module logic_tb;
     failures = 0;
     reset_unknowns = 0;
     watch_unknowns = 0;
+    first_valid_sample = 0;
     updating = 0;
     input_volts = 0.0;
 
@@ -412,6 +437,7 @@ module logic_tb;
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
+    $display("first_valid_sample = %0d", first_valid_sample);
     $display("logic bench done");
     $finish(0);
   end

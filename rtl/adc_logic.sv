@@ -15,6 +15,10 @@ module adc_logic (
 );
   logic [4:0] rise_p, fall_p, rise_n, fall_n;
   logic       ready_p, ready_n;
+  logic       idle_p, idle_n;
+  logic [1:0] level_p, level_n;
+  logic       sampled_idle_p, sampled_idle_n;
+  logic       held_high_p, held_high_n;
   logic       sample_rst_n;
   logic       update_rst_n;
   logic [4:0] sampled_rise_p, sampled_fall_p, sampled_rise_n, sampled_fall_n;
@@ -42,7 +46,8 @@ module adc_logic (
     .rst_n     (rst_n),
     .count_rise(rise_p),
     .count_fall(fall_p),
-    .ready_n   (ready_p)
+    .running   (ready_p),
+    .idle      (idle_p)
   );
 
   ring_counter u_counter_n (
@@ -50,14 +55,16 @@ module adc_logic (
     .rst_n     (rst_n),
     .count_rise(rise_n),
     .count_fall(fall_n),
-    .ready_n   (ready_n)
+    .running   (ready_n),
+    .idle      (idle_n)
   );
 
   // Release the clock domain once both rings count, or after a wait
   // At full-scale input the DAC still holds its reset code, which can starve
   // one ring until it stops. That ring never releases its own domain, so the
   // sampling domain starts without it after WAIT_CYCLES clock cycles and the
-  // DAC restarts the ring. Its counter joins at its own release.
+  // DAC restarts the ring. Its counter counts from the release of rst_n, so
+  // it joins without a step.
   localparam int WAIT_CYCLES = 4;
   logic       clock_rst_n;
   logic [2:0] wait_count;
@@ -83,6 +90,18 @@ module adc_logic (
     .rst_sync_n(sample_rst_n)
   );
 
+  // Synchronise the tap levels
+  // A ring that the reset code has stopped holds its tap still, so the
+  // synchronised level is exact wherever it is used.
+  always_ff @(posedge clk or negedge clock_rst_n)
+    if (!clock_rst_n) begin
+      level_p <= '0;
+      level_n <= '0;
+    end else begin
+      level_p <= {level_p[0], tap_p};
+      level_n <= {level_n[0], tap_n};
+    end
+
   // Capture the counters at the sampling instant
   // Only the counter that the decoded state selects is used, and that one
   // last changed at least five ring states before this edge.
@@ -92,14 +111,27 @@ module adc_logic (
       sampled_fall_p <= '0;
       sampled_rise_n <= '0;
       sampled_fall_n <= '0;
+      sampled_idle_p <= 1'b0;
+      sampled_idle_n <= 1'b0;
       update_rst_n   <= 1'b0;
     end else begin
       sampled_rise_p <= rise_p;
       sampled_fall_p <= fall_p;
       sampled_rise_n <= rise_n;
       sampled_fall_n <= fall_n;
+      sampled_idle_p <= idle_p;
+      sampled_idle_n <= idle_n;
       update_rst_n   <= 1'b1;
     end
+
+  // Flag a ring that has not moved since the release with its tap high
+  // Its last rising edge came before the release and was not counted, so
+  // the falling copy already stands for the cycle in progress and is taken
+  // without the usual step of one. The flag falls at the first tap edge.
+  // When that edge is a rising one the synchronised level is still low, so
+  // the flag never rises.
+  assign held_high_p = sampled_idle_p & level_p[1];
+  assign held_high_n = sampled_idle_n & level_n[1];
 
   // Decode the sampler words
   phase_decoder u_decoder_p (.word(ph_p), .state(state_p));
@@ -109,6 +141,7 @@ module adc_logic (
     .state    (state_p),
     .gray_rise(sampled_rise_p),
     .gray_fall(sampled_fall_p),
+    .held_high(held_high_p),
     .theta    (theta_p)
   );
 
@@ -116,6 +149,7 @@ module adc_logic (
     .state    (state_n),
     .gray_rise(sampled_rise_n),
     .gray_fall(sampled_fall_n),
+    .held_high(held_high_n),
     .theta    (theta_n)
   );
 

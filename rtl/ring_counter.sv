@@ -6,10 +6,14 @@ module ring_counter (
   input  logic       rst_n,
   output logic [4:0] count_rise,
   output logic [4:0] count_fall,
-  output logic       ready_n
+  output logic       running,
+  output logic       idle
 );
-  logic rise_rst_n;
-  logic fall_rst_n;
+  logic [1:0] start;
+  logic       rise_rst_n;
+  logic       fall_rst_n;
+  logic [4:0] count;
+  logic       fell;
 
   function automatic logic [4:0] gray_next(input logic [4:0] gray);
     logic [4:0] binary;
@@ -20,28 +24,30 @@ module ring_counter (
     return binary ^ (binary >> 1);
   endfunction
 
-  // Release the rising tap domain
-  reset_sync u_rise_sync (
-    .clk       (tap),
-    .rst_n     (rst_n),
-    .rst_sync_n(rise_rst_n)
-  );
-
-  // Release the falling tap domain half a ring cycle later
-  // It follows the rising domain, so the falling register never leaves reset
-  // while the rising counter has counted an edge that it did not copy.
-  always_ff @(negedge tap or negedge rise_rst_n)
-    if (!rise_rst_n)
-      fall_rst_n <= 1'b0;
+  // Release the rising tap domain on the second rising edge
+  // The synchroniser reads 00, 01 and 11, the Gray counts 0, 1 and 2, and
+  // stands in for the counter until the counter takes over at 2, so a ring
+  // that restarts long after the release loses no edge. The first stage can
+  // only go metastable on an edge at the release, and like any counter bit
+  // it is read half a cycle later at the earliest. It also releases the
+  // falling copy.
+  always_ff @(posedge tap or negedge rst_n)
+    if (!rst_n)
+      start <= '0;
     else
-      fall_rst_n <= 1'b1;
+      start <= {start[0], 1'b1};
 
-  // Count rising tap edges in Gray code
+  assign rise_rst_n = start[1];
+  assign fall_rst_n = start[0];
+
+  // Count rising tap edges in Gray code from 2
   always_ff @(posedge tap or negedge rise_rst_n)
     if (!rise_rst_n)
-      count_rise <= '0;
+      count <= 5'b00011;
     else
-      count_rise <= gray_next(count_rise);
+      count <= gray_next(count);
+
+  assign count_rise = rise_rst_n ? count : {3'b000, start};
 
   // Copy the count on the falling tap edge
   always_ff @(negedge tap or negedge fall_rst_n)
@@ -50,5 +56,19 @@ module ring_counter (
     else
       count_fall <= count_rise;
 
-  assign ready_n = fall_rst_n;
+  // Note the first falling edge after the release
+  always_ff @(negedge tap or negedge rst_n)
+    if (!rst_n)
+      fell <= 1'b0;
+    else
+      fell <= 1'b1;
+
+  assign idle = !start[0] && !fell;
+
+  // Flag the counter as running half a cycle after the release
+  always_ff @(negedge tap or negedge rise_rst_n)
+    if (!rise_rst_n)
+      running <= 1'b0;
+    else
+      running <= 1'b1;
 endmodule

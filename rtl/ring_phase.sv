@@ -5,6 +5,7 @@ module ring_phase (
   input  logic [4:0] state,
   input  logic [4:0] gray_rise,
   input  logic [4:0] gray_fall,
+  input  logic       held_high,
   output logic [9:0] theta
 );
   // Pivot window for a tap edge at state 1 (0 to 2 tolerated)
@@ -29,10 +30,11 @@ module ring_phase (
 
   // Pick the counter that changed a quarter to three quarters of a cycle ago
   // The falling register still holds the previous cycle in states 0 to 6,
-  // so it is advanced by one there.
+  // so it is advanced by one there, unless the ring stopped with its tap high
+  // before any edge was counted.
   assign use_rise = (state >= RISE_FIRST && state <= RISE_LAST);
   assign count = use_rise ? count_rise
-               : (state > RISE_LAST) ? count_fall
+               : (state > RISE_LAST || held_high) ? count_fall
                : count_fall + 5'd1;
 
   assign theta = 10'(count * 10'd22) + {5'd0, state};
