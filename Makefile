@@ -32,7 +32,8 @@ test: all
 	@mkdir -p build
 	$(MAKE) --no-print-directory test-measure | tee build/test-measure.log
 	$(MAKE) --no-print-directory test-logic | tee build/test-logic.log
-	tclsh tests/summary.tcl build/test-measure.log build/test-logic.log
+	$(MAKE) --no-print-directory test-model | tee build/test-model.log
+	tclsh tests/summary.tcl build/test-measure.log build/test-logic.log build/test-model.log
 
 # Whole converter; CORNER=ss_1p08V_m40C picks another corner for dc and blocks
 CORNER ?= tt_1p20V_27C
@@ -56,7 +57,7 @@ noise-contributors: netlists
 
 # Block testbenches at one corner
 blocks: all
-	for bench in vco_pair noise bias_startup sampler clk_buf; do \
+	for bench in vco_pair noise bias_startup bias_release sampler clk_buf; do \
 	  signoff sim signoff/huivcoadc.toml $$bench --corner $(CORNER) --out build/signoff/blocks_$$bench || exit 1; \
 	done
 

@@ -20,11 +20,52 @@ constant is the control-path delay divided by ln 20, so that a step settles
 into 5% within the delay. That is the definition of the delay in the VCO
 pair testbench.
 
-Each ring is a phase integrator over 22 states a cycle. Its frequency is
-interpolated linearly in a table of both rings' frequencies over the
-differential control voltage, held flat beyond the ends of the table.
-Because the lag is exponential and the frequency is linear within each
-segment, the phase is integrated in closed form. Node 0 of a ring crosses at
+Each ring is a phase integrator over 22 states a cycle. Its frequency
+follows a law built from a table of both rings' frequencies over the
+differential control voltage. Table points where either ring is stopped are
+dropped first (the model prints how many), and fewer than two remaining
+points stop the simulation. For the remaining points :math:`v_0 < \dots <
+v_{n-1}` with frequencies :math:`f_i` of one ring, widths :math:`h_i = v_{i+1}
+- v_i` and secant slopes :math:`d_i = (f_{i+1} - f_i)/h_i`, each ring is a
+cubic Hermite spline between the points and a straight line clamped at 0 Hz
+beyond them:
+
+.. math::
+
+   f(v) = \begin{cases}
+     \max\bigl(0,\ f_0 + m_0 (v - v_0)\bigr) & v < v_0 \\
+     f_i + m_i s + \dfrac{3 d_i - 2 m_i - m_{i+1}}{h_i}\, s^2
+       + \dfrac{m_i + m_{i+1} - 2 d_i}{h_i^2}\, s^3,
+       \quad s = v - v_i & v_i \le v \le v_{i+1} \\
+     \max\bigl(0,\ f_{n-1} + m_{n-1} (v - v_{n-1})\bigr) & v > v_{n-1}
+   \end{cases}
+
+   m_i = \frac{h_i d_{i-1} + h_{i-1} d_i}{h_{i-1} + h_i}, \qquad
+   m_0 = \frac{(2 h_0 + h_1) d_0 - h_0 d_1}{h_0 + h_1}, \qquad
+   m_{n-1} = \frac{(2 h_{n-2} + h_{n-3}) d_{n-2} - h_{n-2} d_{n-3}}{h_{n-3} + h_{n-2}}
+
+The slope :math:`m_i` at a point is that of the parabola through the point
+and its two neighbours, and at an end point that of the parabola through the
+three end points (the secant when only two points remain), so the law is
+continuous in slope through the points and exact for a quadratic. It is
+local: a segment depends only on its own two points and their outer
+neighbours, so one table point moves the law over at most two segments on
+either side, and near an end also the tangent beyond it, and nowhere else. Beyond the outermost points a ring continues
+along its end tangent and stops where that line reaches 0 Hz; the crossing is
+a segment boundary of the law, so each segment is one polynomial of at most
+third order for each ring.
+
+Within a segment the lagged control difference relaxes as :math:`u(t) = a +
+b\,e^{-t/\tau}` in the segment's coordinate, so the frequency is a cubic in
+:math:`e^{-t/\tau}` and the phase in states gained over a step :math:`h` is
+integrated in closed form:
+
+.. math::
+
+   \varphi(h) = 22 \Bigl( g_0 h + \tau \sum_{j=1}^{3} g_j \frac{1 - \delta^j}{j} \Bigr),
+   \qquad g_j = \frac{b^j f^{(j)}(a)}{j!}, \qquad \delta = e^{-h/\tau}
+
+A step ends where the lag leaves its segment. Node 0 of a ring crosses at
 every multiple of 11 states, and the tap edge follows after the tap buffer
 delay. At each rising clock edge the 11 sampler bits of each ring are formed
 from its phase and presented after the sampler decision delay. Sampler k

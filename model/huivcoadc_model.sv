@@ -298,125 +298,318 @@ module huivcoadc_model (
                         dac_conductance(1, select_n), dac_current(1, select_n));
   endfunction
 
-  // Tuning table
-  // Segment i spans tune_vd[i] to tune_vd[i+1]. Segment -1 lies below the
-  // table and segment table_size-1 above it, both flat at the end values. A
-  // voltage on a point belongs to the segment it is moving into.
+  // Tuning law
+  // The table points where both rings run are kept. Between them each ring
+  // follows a cubic Hermite spline whose slope at a point is that of the
+  // parabola through the point and its two neighbours (at an end point, the
+  // parabola through the three end points), so the law is continuous in
+  // slope, exact for a quadratic and local: a segment depends on at most four
+  // points. Beyond the outermost points each ring goes on as a straight line
+  // with its end slope and stops at 0 Hz where that line reaches 0. The
+  // boundaries of the law are the points and those zero crossings, so every
+  // segment is one polynomial of at most third order for each ring, written
+  // in the voltage above the segment's base.
+  // Segment k spans bound[k-1] to bound[k]; segment 0 lies below every
+  // boundary and segment bound_count above them. A voltage on a boundary
+  // belongs to the segment it is moving into.
+  localparam int BOUNDS_MAX = TABLE_MAX + 4;
+  localparam int SEGMENTS_MAX = BOUNDS_MAX + 1;
+  localparam real FAR = 1.0e30;
+
+  int  run_size;
+  real run_vd [0:TABLE_MAX-1];
+  real run_f [0:1][0:TABLE_MAX-1];
+  real run_slope [0:1][0:TABLE_MAX-1];
+  int  bound_count;
+  real bound [0:BOUNDS_MAX-1];
+  real seg_base [0:SEGMENTS_MAX-1];
+  real seg_c [0:7][0:SEGMENTS_MAX-1];
+  int  segment = -1;
+  // Segment of the lag terms below, kept with the lag and its target they
+  // were formed for, since they hold while the lag has settled
+  int  terms_segment = -1;
+  real terms_lag = 0.0;
+  real terms_target = 0.0;
+
+  // Slope of one ring at running point i, from the parabola through it and
+  // its neighbours, or through the three end points at an end
+  function real point_slope(input int ring, input int i);
+    real h_low;
+    real h_high;
+    real d_low;
+    real d_high;
+    int  n;
+    n = run_size;
+    if (n == 2)
+      return (run_f[ring][1] - run_f[ring][0]) / (run_vd[1] - run_vd[0]);
+    if (i == 0) begin
+      h_low = run_vd[1] - run_vd[0];
+      h_high = run_vd[2] - run_vd[1];
+      d_low = (run_f[ring][1] - run_f[ring][0]) / h_low;
+      d_high = (run_f[ring][2] - run_f[ring][1]) / h_high;
+      return ((2.0 * h_low + h_high) * d_low - h_low * d_high) / (h_low + h_high);
+    end
+    if (i == n - 1) begin
+      h_low = run_vd[n - 2] - run_vd[n - 3];
+      h_high = run_vd[n - 1] - run_vd[n - 2];
+      d_low = (run_f[ring][n - 2] - run_f[ring][n - 3]) / h_low;
+      d_high = (run_f[ring][n - 1] - run_f[ring][n - 2]) / h_high;
+      return ((2.0 * h_high + h_low) * d_high - h_high * d_low) / (h_low + h_high);
+    end
+    h_low = run_vd[i] - run_vd[i - 1];
+    h_high = run_vd[i + 1] - run_vd[i];
+    d_low = (run_f[ring][i] - run_f[ring][i - 1]) / h_low;
+    d_high = (run_f[ring][i + 1] - run_f[ring][i]) / h_high;
+    return (h_high * d_low + h_low * d_high) / (h_low + h_high);
+  endfunction
+
+  function void add_bound(input real voltage);
+    int i;
+    i = bound_count;
+    while (i > 0 && bound[i - 1] > voltage) begin
+      bound[i] = bound[i - 1];
+      i--;
+    end
+    if (i > 0 && bound[i - 1] == voltage) begin
+      // Already a boundary: close the gap again
+      for (int k = i; k < bound_count; k++)
+        bound[k] = bound[k + 1];
+      return;
+    end
+    bound[i] = voltage;
+    bound_count++;
+  endfunction
+
+  // Polynomial of one ring on the segment that holds probe, in v - base
+  function void ring_polynomial(input int ring, input int segment, input real base,
+                                input real probe);
+    int  n;
+    int  i;
+    int  end_point;
+    real line;
+    real h;
+    real d;
+    real m_low;
+    real m_high;
+    for (int k = 0; k < 4; k++)
+      seg_c[4 * ring + k][segment] = 0.0;
+    n = run_size;
+    if (probe < run_vd[0] || probe > run_vd[n - 1]) begin
+      end_point = (probe < run_vd[0]) ? 0 : n - 1;
+      line = run_f[ring][end_point] + run_slope[ring][end_point] * (probe - run_vd[end_point]);
+      if (line > 0.0) begin
+        seg_c[4 * ring][segment] = run_f[ring][end_point]
+                                 + run_slope[ring][end_point] * (base - run_vd[end_point]);
+        seg_c[4 * ring + 1][segment] = run_slope[ring][end_point];
+      end
+      return;
+    end
+    i = 0;
+    while (i < n - 2 && probe >= run_vd[i + 1])
+      i++;
+    if (base != run_vd[i])
+      $fatal(1, "model: segment base %g is not table point %g", base, run_vd[i]);
+    h = run_vd[i + 1] - run_vd[i];
+    d = (run_f[ring][i + 1] - run_f[ring][i]) / h;
+    m_low = run_slope[ring][i];
+    m_high = run_slope[ring][i + 1];
+    seg_c[4 * ring][segment] = run_f[ring][i];
+    seg_c[4 * ring + 1][segment] = m_low;
+    seg_c[4 * ring + 2][segment] = (3.0 * d - 2.0 * m_low - m_high) / h;
+    seg_c[4 * ring + 3][segment] = (m_low + m_high - 2.0 * d) / (h * h);
+  endfunction
+
+  // Build the law from the table
+  function void build_law;
+    int  n;
+    real low;
+    real high;
+    real probe;
+    n = 0;
+    for (int k = 0; k < table_size; k++)
+      if (tune_f[0][k] > 0.0 && tune_f[1][k] > 0.0) begin
+        run_vd[n] = tune_vd[k];
+        run_f[0][n] = tune_f[0][k];
+        run_f[1][n] = tune_f[1][k];
+        n++;
+      end
+    $display("model: %0d of %0d tuning table points dropped for a stopped ring",
+             table_size - n, table_size);
+    if (n < 2)
+      $fatal(1, "%s: the tuning table has %0d points where both rings run, at least 2 are needed",
+             params_path, n);
+    run_size = n;
+    for (int ring = 0; ring < 2; ring++)
+      for (int i = 0; i < n; i++)
+        run_slope[ring][i] = point_slope(ring, i);
+
+    bound_count = 0;
+    for (int i = 0; i < n; i++)
+      add_bound(run_vd[i]);
+    for (int ring = 0; ring < 2; ring++) begin
+      if (run_slope[ring][0] > 0.0)
+        add_bound(run_vd[0] - run_f[ring][0] / run_slope[ring][0]);
+      if (run_slope[ring][n - 1] < 0.0)
+        add_bound(run_vd[n - 1] - run_f[ring][n - 1] / run_slope[ring][n - 1]);
+    end
+
+    for (int k = 0; k <= bound_count; k++) begin
+      low = (k > 0) ? bound[k - 1] : -FAR;
+      high = (k < bound_count) ? bound[k] : FAR;
+      seg_base[k] = (k > 0) ? low : high;
+      probe = (k == 0) ? high - 1.0 : (k == bound_count) ? low + 1.0 : 0.5 * (low + high);
+      for (int ring = 0; ring < 2; ring++)
+        ring_polynomial(ring, k, seg_base[k], probe);
+    end
+    segment = -1;
+    terms_segment = -1;
+  endfunction
+
   function int segment_of(input real voltage, input real direction);
-    for (int i = 0; i < table_size; i++)
-      if (voltage < tune_vd[i] || (voltage == tune_vd[i] && direction < 0.0))
-        return i - 1;
-    return table_size - 1;
-  endfunction
-
-  function real segment_slope(input int ring, input int segment);
-    if (segment < 0 || segment >= table_size - 1)
-      return 0.0;
-    return (tune_f[ring][segment + 1] - tune_f[ring][segment])
-         / (tune_vd[segment + 1] - tune_vd[segment]);
-  endfunction
-
-  function real segment_offset(input int ring, input int segment);
-    if (segment < 0)
-      return tune_f[ring][0];
-    if (segment >= table_size - 1)
-      return tune_f[ring][table_size - 1];
-    return tune_f[ring][segment] - segment_slope(ring, segment) * tune_vd[segment];
+    for (int i = 0; i < bound_count; i++)
+      if (voltage < bound[i] || (voltage == bound[i] && direction < 0.0))
+        return i;
+    return bound_count;
   endfunction
 
   function real frequency_at(input int ring, input real voltage);
-    int segment;
-    segment = segment_of(voltage, 1.0);
-    return segment_offset(ring, segment) + segment_slope(ring, segment) * voltage;
+    int  k;
+    real s;
+    k = segment_of(voltage, 1.0);
+    s = voltage - seg_base[k];
+    return seg_c[4 * ring][k] + s * (seg_c[4 * ring + 1][k]
+         + s * (seg_c[4 * ring + 2][k] + s * seg_c[4 * ring + 3][k]));
   endfunction
 
   // Segment in use, kept in plain variables
   // Icarus reads every word of a real array through its VPI layer, which is
   // slow, so the loop below touches no array until the lag leaves a segment.
-  int  segment = -2;
   real segment_low;
   real segment_high;
-  real offset_p;
-  real slope_p;
-  real offset_n;
-  real slope_n;
+  real segment_base;
+  real cp0, cp1, cp2, cp3;
+  real cn0, cn1, cn2, cn3;
 
   function void select_segment;
     real direction;
     direction = ctrl_target - ctrl_lag;
-    if (segment > -2
+    if (segment >= 0
         && (ctrl_lag > segment_low || (ctrl_lag == segment_low && direction >= 0.0))
         && (ctrl_lag < segment_high || (ctrl_lag == segment_high && direction < 0.0)))
       return;
     segment = segment_of(ctrl_lag, direction);
-    segment_low = (segment >= 0) ? tune_vd[segment] : -1.0e30;
-    segment_high = (segment < table_size - 1) ? tune_vd[segment + 1] : 1.0e30;
-    offset_p = segment_offset(0, segment);
-    slope_p = segment_slope(0, segment);
-    offset_n = segment_offset(1, segment);
-    slope_n = segment_slope(1, segment);
+    segment_low = (segment > 0) ? bound[segment - 1] : -FAR;
+    segment_high = (segment < bound_count) ? bound[segment] : FAR;
+    segment_base = seg_base[segment];
+    cp0 = seg_c[0][segment];
+    cp1 = seg_c[1][segment];
+    cp2 = seg_c[2][segment];
+    cp3 = seg_c[3][segment];
+    cn0 = seg_c[4][segment];
+    cn1 = seg_c[5][segment];
+    cn2 = seg_c[6][segment];
+    cn3 = seg_c[7][segment];
   endfunction
 
   // Time until the lagged control voltage leaves its segment, or -1
   function real segment_exit;
-    real bound;
+    real limit;
     if (ctrl_target > ctrl_lag && segment_high < ctrl_target)
-      bound = segment_high;
+      limit = segment_high;
     else if (ctrl_target < ctrl_lag && segment_low > ctrl_target)
-      bound = segment_low;
+      limit = segment_low;
     else
       return -1.0;
-    return tau * $ln((ctrl_lag - ctrl_target) / (bound - ctrl_target));
+    return tau * $ln((ctrl_lag - ctrl_target) / (limit - ctrl_target));
+  endfunction
+
+  // Frequency as a polynomial in the lag's decay
+  // In the segment's coordinate the lag is u = a + b e with e = exp(-t/tau),
+  // a the target and b the distance still to go. Expanding each power of u
+  // binomially gives f = g0 + g1 e + g2 e^2 + g3 e^3, with g_j = b^j f^(j)(a)/j!.
+  real gp0, gp1, gp2, gp3;
+  real gn0, gn1, gn2, gn3;
+
+  function void lag_terms;
+    real a;
+    real b;
+    real b2;
+    if (ctrl_lag == terms_lag && ctrl_target == terms_target && segment == terms_segment
+        && segment >= 0)
+      return;
+    terms_lag = ctrl_lag;
+    terms_target = ctrl_target;
+    terms_segment = segment;
+    a = ctrl_target - segment_base;
+    b = ctrl_lag - ctrl_target;
+    gp0 = cp0 + a * (cp1 + a * (cp2 + a * cp3));
+    gn0 = cn0 + a * (cn1 + a * (cn2 + a * cn3));
+    if (b == 0.0) begin
+      gp1 = 0.0; gp2 = 0.0; gp3 = 0.0;
+      gn1 = 0.0; gn2 = 0.0; gn3 = 0.0;
+      return;
+    end
+    b2 = b * b;
+    gp1 = b * (cp1 + a * (2.0 * cp2 + 3.0 * a * cp3));
+    gp2 = b2 * (cp2 + 3.0 * a * cp3);
+    gp3 = b2 * b * cp3;
+    gn1 = b * (cn1 + a * (2.0 * cn2 + 3.0 * a * cn3));
+    gn2 = b2 * (cn2 + 3.0 * a * cn3);
+    gn3 = b2 * b * cn3;
   endfunction
 
   // Phase gained in time h within one segment, in states
-  // The lagged control voltage relaxes exponentially to its target, and the
-  // frequency is linear in it over the segment, so the integral is exact.
-  // The system functions of Icarus are slow too, so $exp is called once per
-  // time and not at all once the lag has settled.
+  // The integral of e^j over [0, h] is h for j = 0 and tau (1 - d^j)/j
+  // otherwise, with d = exp(-h/tau), so the integral is exact. The system
+  // functions of Icarus are slow too, so $exp is called once per time and not
+  // at all once the lag has settled.
   function real lag_decay(input real h);
     if (ctrl_lag == ctrl_target)
       return 0.0;
     return $exp(-h / tau);
   endfunction
 
-  function real phase_gain(input real offset, input real slope, input real h, input real decay);
-    return STATES * ((offset + slope * ctrl_target) * h
-                     + slope * (ctrl_lag - ctrl_target) * tau * (1.0 - decay));
+  function real phase_gain(input real g0, input real g1, input real g2, input real g3,
+                           input real h, input real decay);
+    real decay2;
+    decay2 = decay * decay;
+    return STATES * (g0 * h + tau * (g1 * (1.0 - decay) + g2 * (1.0 - decay2) / 2.0
+                                     + g3 * (1.0 - decay2 * decay) / 3.0));
   endfunction
 
-  function real frequency_after(input real offset, input real slope, input real decay);
-    return offset + slope * (ctrl_target + (ctrl_lag - ctrl_target) * decay);
+  function real frequency_after(input real g0, input real g1, input real g2, input real g3,
+                                input real decay);
+    return g0 + decay * (g1 + decay * (g2 + decay * g3));
   endfunction
 
   // Time within [0, h] at which a ring gains the given phase
   // The phase rises monotonically, so Newton steps are kept inside a bracket.
-  function real time_to_gain(input real offset, input real slope, input real need,
-                             input real h);
+  function real time_to_gain(input real g0, input real g1, input real g2, input real g3,
+                             input real need, input real h);
     real low;
     real high;
     real t;
     real error;
     real rate;
     real decay_t;
-    if (ctrl_lag == ctrl_target || slope == 0.0) begin
-      rate = STATES * frequency_after(offset, slope, 0.0);
+    if (g1 == 0.0 && g2 == 0.0 && g3 == 0.0) begin
+      rate = STATES * g0;
       t = (rate > 0.0) ? need / rate : h;
       return (t < 0.0) ? 0.0 : (t > h) ? h : t;
     end
     low = 0.0;
     high = h;
-    t = h * need / phase_gain(offset, slope, h, lag_decay(h));
+    t = h * need / phase_gain(g0, g1, g2, g3, h, lag_decay(h));
     for (int iteration = 0; iteration < 40; iteration++) begin
       decay_t = lag_decay(t);
-      error = phase_gain(offset, slope, t, decay_t) - need;
+      error = phase_gain(g0, g1, g2, g3, t, decay_t) - need;
       if (error > -1.0e-9 && error < 1.0e-9)
         break;
       if (error > 0.0)
         high = t;
       else
         low = t;
-      rate = STATES * frequency_after(offset, slope, decay_t);
+      rate = STATES * frequency_after(g0, g1, g2, g3, decay_t);
       if (rate > 0.0)
         t = t - error / rate;
       if (!(rate > 0.0) || t <= low || t >= high)
@@ -446,11 +639,13 @@ module huivcoadc_model (
 
   // Advance one ring over a step and put out its crossings
   task advance_ring(input int ring, inout real theta, inout integer half,
-                    input real offset, input real slope, input real h, input real decay);
+                    input real g0, input real g1, input real g2, input real g3,
+                    input real h, input real decay);
     real gain;
-    gain = phase_gain(offset, slope, h, decay);
+    gain = phase_gain(g0, g1, g2, g3, h, decay);
     while (theta + gain >= HALF_CYCLE * half - EDGE_TOLERANCE) begin
-      tap_edge(ring, half, last_time + time_to_gain(offset, slope, HALF_CYCLE * half - theta, h));
+      tap_edge(ring, half,
+               last_time + time_to_gain(g0, g1, g2, g3, HALF_CYCLE * half - theta, h));
       half++;
     end
     theta = theta + gain;
@@ -466,6 +661,7 @@ module huivcoadc_model (
       if (ctrl_lag - ctrl_target < SETTLED && ctrl_target - ctrl_lag < SETTLED)
         ctrl_lag = ctrl_target;
       select_segment;
+      lag_terms;
       h = stop - last_time;
       exit_time = segment_exit();
       at_exit = (exit_time >= 0.0 && exit_time < h + TIME_RESOLUTION);
@@ -473,8 +669,8 @@ module huivcoadc_model (
         h = exit_time;
       decay = lag_decay(h);
 
-      advance_ring(0, phase_p, edge_p, offset_p, slope_p, h, decay);
-      advance_ring(1, phase_n, edge_n, offset_n, slope_n, h, decay);
+      advance_ring(0, phase_p, edge_p, gp0, gp1, gp2, gp3, h, decay);
+      advance_ring(1, phase_n, edge_n, gn0, gn1, gn2, gn3, h, decay);
 
       if (at_exit)
         ctrl_lag = (ctrl_target > ctrl_lag) ? segment_high : segment_low;
@@ -485,13 +681,14 @@ module huivcoadc_model (
   endtask
 
   // Time until the next tap crossing or segment change, at most LONGEST_WAIT
-  function real crossing_within(input real theta, input integer half, input real offset,
-                                input real slope, input real h, input real decay);
+  function real crossing_within(input real theta, input integer half,
+                                input real g0, input real g1, input real g2, input real g3,
+                                input real h, input real decay);
     real need;
     need = HALF_CYCLE * half - theta;
-    if (phase_gain(offset, slope, h, decay) < need)
+    if (phase_gain(g0, g1, g2, g3, h, decay) < need)
       return h;
-    return time_to_gain(offset, slope, need, h);
+    return time_to_gain(g0, g1, g2, g3, need, h);
   endfunction
 
   function real next_wait;
@@ -500,15 +697,16 @@ module huivcoadc_model (
     real exit_time;
     real crossing;
     select_segment;
+    lag_terms;
     h = LONGEST_WAIT;
     exit_time = segment_exit();
     if (exit_time >= 0.0 && exit_time < h)
       h = exit_time;
     decay = lag_decay(h);
-    crossing = crossing_within(phase_p, edge_p, offset_p, slope_p, h, decay);
+    crossing = crossing_within(phase_p, edge_p, gp0, gp1, gp2, gp3, h, decay);
     if (crossing < h)
       h = crossing;
-    crossing = crossing_within(phase_n, edge_n, offset_n, slope_n, h, lag_decay(h));
+    crossing = crossing_within(phase_n, edge_n, gn0, gn1, gn2, gn3, h, lag_decay(h));
     if (crossing < h)
       h = crossing;
     return (h > TIME_RESOLUTION) ? h : TIME_RESOLUTION;
@@ -576,6 +774,7 @@ module huivcoadc_model (
     if (!$value$plusargs("model_seed=%d", seed))
       $fatal(1, "model: no +model_seed=N given");
     read_params(path);
+    build_law;
     rin_p = rin[0];
     rin_n = rin[1];
 
