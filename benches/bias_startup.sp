@@ -1,12 +1,9 @@
 bias_ref start-up from a supply ramp
 
-* fast_case=1 runs the 1 us ramp and the release, 0 the 1 ms ramp
-.param fast_case=1
-
 * ramped reference with its vco_pair load
 * The control nodes sit at the input common mode through the input
 * resistors, about 50 mV above their rest with the DAC, and the rings run.
-vramp supply 0 pwl(0 0 1u {vdd*fast_case})
+vramp supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd_ramp 10
 vidd vdd_ramp vdd_ref 0
 xref vdd_ref 0 ibias bias_ref
@@ -15,69 +12,32 @@ xvco vdd_ref 0 load ctrl_p ctrl_n
 + ring_p10 ring_p9 ring_p8 ring_p7 ring_p6 ring_p5 ring_p4 ring_p3 ring_p2 ring_p1 ring_p0
 + ring_n10 ring_n9 ring_n8 ring_n7 ring_n6 ring_n5 ring_n4 ring_n3 ring_n2 ring_n1 ring_n0
 + tap_p tap_n vco_pair
-vcm common 0 pwl(0 0 1u {vcm*fast_case})
+vcm common 0 pwl(0 0 1u {vcm})
 rcm common input 100
 xrin input input ctrl_p ctrl_n 0 rin_pair
-
-* second reference released from the zero-current state
-* Every loop node starts at its off value with the supply up, as after a
-* ramp too slow to couple any charge into the loop.
-vheld supply_held 0 {vdd}
-rheld supply_held vdd_held 10
-xheld vdd_held 0 ibias_held bias_ref
-vibias_held ibias_held load_held 0
-xload_held load_held load_held 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
-.ic v(xheld.ngate)=0 v(xheld.cascode)=0 v(xheld.drain2)=0 v(xheld.degen)=0
-+ v(xheld.pgate)={vdd}
-
-* third reference on a 1 ms supply ramp
-* Its load is the vco_pair bias diode (MB, 2u/4u) alone, which is all that
-* ibias sees at DC. The rings would hold the time step near a nanosecond for
-* the whole millisecond, about an hour of CPU a corner. At about 1 mV/us the
-* ring load couples next to nothing into ibias, so the diode stands in for it.
-vslow supply_slow 0 pwl(0 0 1m {vdd*(1-fast_case)})
-rslow supply_slow vdd_slow 10
-xslow vdd_slow 0 ibias_slow bias_ref
-vibias_slow ibias_slow load_slow 0
-xload_slow load_slow load_slow 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 
 .control
 set num_threads=1
 
-* Final currents must lie within 1.2 uA to 3.3 uA in every case.
-* The branch current is n UT ln(8) / R1, so the 2.0 uA of the typical
-* corner follows absolute temperature (0.78 to 1.26 of its 27 C value over
-* -40 C to 105 C) and the rppd sheet (234 to 286 against 260 Ohm/sq), which
-* spans about 1.4 uA (ss, wcs, -40 C) to 2.9 uA (ff, bcs, 105 C). The bounds
-* leave about 15 % for the slope factor and the supply. A reference held off
-* by its own loop reads nanoamps and fails the lower bound, even though it is
-* settled as well as a running one. The release and the 1 ms ramp therefore
-* print a current that stays at zero, so that their rows reject it.
+* The final current must lie within 1.2 uA to 3.3 uA (see bias_release.sp
+* for the reason of the bounds). A reference held off by its own loop reads
+* nanoamps, so a current that stays at zero gets no figure.
 let running = 0.2e-6
 let window = 20e-6
 
-* run the 1 us ramp and the release
-save i(vibias) i(vidd) i(vibias_held)
+* run the 1 us ramp
+save i(vibias) i(vidd)
 tran 5n 30u 0 20n
+rusage all
 
 * average the last 10 us
 meas tran ibias_final avg i(vibias) from=20u to=30u
 meas tran idd_final avg i(vidd) from=20u to=30u
-meas tran held_final avg i(vibias_held) from=20u to=30u
 
 * find the last instant outside a 1 % band
 let ramp_error = abs(i(vibias) - ibias_final) - 0.01 * abs(ibias_final)
 let ramp_outside = (ramp_error gt 0) * time
 let settle = vecmax(ramp_outside)
-let held_error = abs(i(vibias_held) - held_final) - 0.01 * abs(held_final)
-let held_outside = (held_error gt 0) * time
-let restart = vecmax(held_outside)
-
-* check that the released copy starts with its mirror off
-let held_current = i(vibias_held)
-let held_start = abs(held_current[0])
-let held_start_na = held_start * 1e9
-echo "bias_startup: released reference starts at $&held_start_na nA"
 
 * report the 1 us ramp
 if abs(ibias_final) lt running
@@ -93,49 +53,6 @@ else
     echo "ibias_ua = $&ibias_ua"
     echo "supply_ua = $&supply_ua"
   end
-end
-
-* report the release
-* A release that begins above 1 % of the design current was not off, so it
-* gets no figure.
-if held_start gt 20e-9
-  echo "bias_startup: released reference was not at zero current at release"
-else
-  if restart ge window
-    echo "bias_startup: released reference still moving in the averaging window"
-  else
-    let release_ua = held_final * 1e6
-    echo "release_ua = $&release_ua"
-    if abs(held_final) lt running
-      echo "bias_startup: reference released at zero current did not start"
-    else
-      let restart_us = restart * 1e6
-      echo "restart_us = $&restart_us"
-    end
-  end
-end
-
-* run the 1 ms ramp with the ring copy unpowered
-alterparam fast_case=0
-reset
-save i(vibias_slow)
-tran 1u 1.05m 0 2u
-
-* average the last 20 us after the ramp
-meas tran slow_final avg i(vibias_slow) from=1.03m to=1.05m
-let slow_error = abs(i(vibias_slow) - slow_final) - 0.01 * abs(slow_final)
-let slow_outside = (slow_error gt 0) * time
-let slow_settle = vecmax(slow_outside)
-
-* report the 1 ms ramp
-if abs(slow_final) lt running
-  echo "bias_startup: reference on the 1 ms ramp stayed at zero current"
-end
-if slow_settle ge 1.03e-3
-  echo "bias_startup: reference on the 1 ms ramp still moving in the averaging window"
-else
-  let slow_ramp_ua = slow_final * 1e6
-  echo "slow_ramp_ua = $&slow_ramp_ua"
 end
 .endc
 

@@ -73,6 +73,7 @@ echo "clk_fall_ps = $&clk_fall_ps"
 echo "clk_delay_ns = $&clk_delay_ns"
 echo "clk_high_ns = $&clk_high_ns"
 echo "clk_buf_iavg_ua = $&clk_buf_iavg_ua"
+rusage all
 .endc
 
 .end

@@ -201,6 +201,7 @@ echo "dac_error_sigma_pct = $&dac_error_sigma_pct"
 echo "dac_error_state_max_pct = $&dac_error_state_max_pct"
 echo "dac_switch_high_max_pct = $&dac_switch_high_max_pct"
 echo "dac_switch_low_max_pct = $&dac_switch_low_max_pct"
+rusage all
 .endc
 
 .end

@@ -48,6 +48,8 @@ puts $handle [join [dict get $result codes] \n]
 close $handle
 
 puts "model_s = [format %.1f [dict get $result seconds]]"
+puts "jitter_uvrms = [format %.2f [dict get $params jitter_uvrms]]"
+puts "cpu_s = [format %.1f [expr {[dict get $params cpu_s] + [dict get $result seconds]}]]"
 puts "signal_db = [format %.2f [dict get $spectrum signal_db]]"
 puts "noise_db = [format %.2f [dict get $spectrum noise_db]]"
 puts "loop_gain_b = [format %.4f [dict get $result loop_gain_b]]"

@@ -44,6 +44,7 @@ let element_p0 = element_p0 / gain / 1u
 echo "noise_rin_p_uvrms = $&rin_p"
 echo "noise_rin_n_uvrms = $&rin_n"
 echo "noise_dac_element_p0_uvrms = $&element_p0"
+rusage all
 .endc
 
 .end

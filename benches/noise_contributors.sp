@@ -118,6 +118,7 @@ echo "noise_dac_element_p0_uvrms = $&element_p0"
 echo "noise_transconductor_uvrms = $&transconductor"
 echo "noise_mirrors_uvrms = $&mirrors"
 echo "noise_rest_uvrms = $&rest"
+rusage all
 .endc
 
 .end

@@ -188,6 +188,7 @@ let sampler_iavg_ua = 1e6 * dut_current
 let samplers_iavg_ua = 22 * sampler_iavg_ua
 echo "sampler_iavg_ua = $&sampler_iavg_ua"
 echo "samplers_iavg_ua = $&samplers_iavg_ua"
+rusage all
 .endc
 
 .end

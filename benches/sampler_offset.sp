@@ -72,6 +72,7 @@ foreach cm 0.2 0.73
     let decisions = 2 * $levels_value + 1
     let stop = 200e-9 + 500e-9 * (decisions - 1) + 250e-9
     tran 0.05n $&stop 0 2n
+    rusage all
 
     * read the difference and q of every decision
     let level = vector(decisions) * 0

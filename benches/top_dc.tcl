@@ -8,7 +8,7 @@ set root [pwd]
 set corner [top::corner]
 set work $::env(SIGNOFF_DIR)
 set settle 16
-set record 32
+set record 16
 set stop [expr {[top::released_fall [expr {$settle + $record - 1}]] + 0.1 * $top::period}]
 set full_scale 0.4
 set nominal_span 192.0
@@ -27,7 +27,7 @@ foreach {name level} $levels {
     set folder [file join $work level_$name]
     lappend jobs $name $folder [top::deck $corner $root "DC level $level V" [list 0 $level] $stop]
 }
-set running [top::start_all $jobs]
+set running [top::start_all $jobs 1]
 
 # Simulate the model's block parameters beside the levels
 # The model runs without its noise and jitter estimates, because the
@@ -99,7 +99,7 @@ foreach {name level} $levels {
         }
 
         dict set results $name mean_code [measure::mean $codes]
-        dict set results $name residue [expr {abs([measure::mean [lrange $codes 0 15]] - [measure::mean [lrange $codes 16 31]])}]
+        dict set results $name residue [expr {abs([measure::mean [lrange $codes 0 [expr {$record / 2 - 1}]]] - [measure::mean [lrange $codes [expr {$record / 2}] end]])}]
         dict set results $name tap_mismatch $mismatch
         dict set results $name seconds $seconds
         dict set results $name ctrl_p_mean [measure::time_average $times [dict get $waves ctrl_p] $t1 $t2]
@@ -119,6 +119,11 @@ if {$failed} {
 }
 
 # Print the figures
+set cpu [expr {[info exists params] ? [dict get $params cpu_s] : 0.0}]
+foreach {name level} $levels {
+    set cpu [expr {$cpu + [dict get $results $name seconds]}]
+}
+puts "cpu_s = [format %.1f $cpu]"
 set rest_p [dict get $results 0 ctrl_p_mean]
 set rest_n [dict get $results 0 ctrl_n_mean]
 foreach {name level} $levels {

@@ -35,11 +35,12 @@ for {set k 0} {$k < $segments} {incr k} {
     set folder [file join $work segment_$k]
     lappend jobs $k $folder [top::deck $corner $root "ramp segment $k" $input $stop]
 }
-set outcome [top::run_all $jobs]
+set outcome [top::run_all $jobs 2000 1]
 
 # Join the recorded codes of the segments in ramp order
 set codes {}
 set failed 0
+set cpu 0.0
 for {set k 0} {$k < $segments} {incr k} {
     lassign [dict get $outcome $k] status seconds
     puts "segment $k: $status, [format %.0f $seconds] s analysis time"
@@ -50,7 +51,9 @@ for {set k 0} {$k < $segments} {incr k} {
     set samples [measure::read_trace [file join $work segment_$k logic_trace.txt]]
     lappend codes {*}[measure::recorded_codes $samples $settle $length]
     puts "cpu_s_segment_$k = [format %.1f $seconds]"
+    set cpu [expr {$cpu + $seconds}]
 }
+puts "cpu_s = [format %.1f $cpu]"
 if {$failed} {
     puts "$failed of $segments segments failed"
     exit 1

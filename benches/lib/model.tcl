@@ -5,12 +5,42 @@ namespace eval model {
     variable period 500e-9
     variable band_hz 10e3
 
-    # Control codes of the tuning table at zero input, and the length of each
-    # level: the rings settle for the first part and are counted over the rest.
-    variable table_codes {3 2 1 0 -1 -2 -3 -4}
+    # Levels of the control-path step deck: the rings settle for the first
+    # part of each level and are counted over the rest.
     variable level_time 1.0e-6
     variable level_settle 0.25e-6
     variable start_time 0.4e-6
+
+    # Front end seen from the control nodes
+    # A DAC element is 27.187 input-resistor lengths, and at rest 7.5 elements
+    # a side are at vref on average. The drive resistor is the input resistor
+    # in parallel with 15 elements, 0.5 um wide like them.
+    variable element_ratio 27.187
+    variable drive_length 24.81e-6
+
+    # Tuning table in quarter coarse steps of the control difference from
+    # rest: four points a step within two steps, then three steps out. The
+    # loop keeps the control difference within a step of rest, and beyond
+    # the table the model continues each ring on a straight line.
+    variable table_quarters {-12 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 12}
+
+    # Levels of the table decks
+    # Each level settles for 0.15 us, ten time constants of the control path
+    # at the slow corner, and is counted over 2.2 periods of the slower ring,
+    # as predicted by a straight line through the two levels of the step
+    # deck. A level predicted below 0.5 MHz is left out of the table, because
+    # it would hold the deck for microseconds.
+    variable table_settle 0.15e-6
+    variable count_periods 2.2
+    variable slowest_counted 0.5e6
+    variable table_decks 3
+
+    # Shortest count of a level within two steps of rest, and of a test level
+    # The rings pull each other a little, so a frequency counted over two
+    # periods scatters by about 0.1%. Longer counts near rest keep that
+    # scatter under a third of the model's gain budget.
+    variable near_count 1.0e-6
+    variable test_count 1.6e-6
 
     # Integration settings of the block transients
     # reltol 1e-3 keeps the tuning decks inside the CPU budget of the model
@@ -26,10 +56,9 @@ namespace eval model {
     # Held control voltages of the DAC deck, around the rest point
     variable hold_low 0.45
     variable hold_high 0.65
-
-    # Ring jitter, input-referred, an estimate of the plan and not simulated
-    variable jitter_uvrms 15
 }
+
+source [file join [file dirname [info script]] jitter.tcl]
 
 # Frequency of a ring from its rising crossings in a window
 # Whole cycles between the first and the last crossing are counted. A ring
@@ -312,11 +341,9 @@ proc model::dc_deck {corner root} {
     return [join $lines \n]\n
 }
 
-# Schedule of a tuning deck
+# Schedule of the step deck
 # Each level is a control code, a differential input and an optional hold
-# time. The first level also gives the rings time to start. The outermost
-# levels hold longer, because one ring runs near 1 MHz there at the slow
-# corner.
+# time. The first level also gives the rings time to start.
 proc model::level_windows {levels {first_extra -1}} {
     variable level_time
     variable level_settle
@@ -336,9 +363,72 @@ proc model::level_windows {levels {first_extra -1}} {
     return $windows
 }
 
-# Transient deck of the VCO pair at a list of levels
-# The pair carries its sampler-input and tap loads as in the VCO pair
-# testbench, behind the input resistors and the DAC.
+# Schedule of a table deck
+# Each level settles, then is counted over its count time. Every window is
+# a list of the level's start, the start of its count and its end.
+proc model::drive_windows {counts} {
+    variable table_settle
+    variable start_time
+    set windows {}
+    set start 0.0
+    foreach count $counts {
+        set first [expr {$start + $table_settle + ([llength $windows] == 0 ? $start_time : 0.0)}]
+        set stop [expr {$first + $count}]
+        lappend windows [list $start $first $stop]
+        set start $stop
+    }
+    return $windows
+}
+
+# Rest voltage of the control nodes and one coarse step of their difference
+proc model::rest_common {corner} {
+    variable element_ratio
+    return [expr {([dict get $corner vcm] + 7.5 * [dict get $corner vref] / $element_ratio)
+                  / (1.0 + 15.0 / $element_ratio)}]
+}
+
+proc model::coarse_step {corner} {
+    variable element_ratio
+    return [expr {2.0 * [dict get $corner vref] / ($element_ratio + 15.0)}]
+}
+
+# VCO pair with its sampler-input and tap loads, as in the VCO pair testbench
+proc model::pair_lines {} {
+    set nodes_p [lmap k {10 9 8 7 6 5 4 3 2 1 0} {string cat np $k}]
+    set nodes_n [lmap k {10 9 8 7 6 5 4 3 2 1 0} {string cat nn $k}]
+    set lines [list "xvco vdd 0 ibias ctrl_p ctrl_n [join $nodes_p { }] [join $nodes_n { }] tap_p tap_n vco_pair"]
+    lappend lines "* sampler input gates on every ring node"
+    lappend lines ".subckt sampler_inputs node vss vdd"
+    lappend lines "xinp_n vss node vss vss sg13_lv_nmos w=0.15u l=0.13u"
+    lappend lines "xinn_n vss node vss vss sg13_lv_nmos w=0.15u l=0.13u"
+    lappend lines "xinp_p vdd node vdd vdd sg13_lv_pmos w=0.15u l=0.13u"
+    lappend lines "xinn_p vdd node vdd vdd sg13_lv_pmos w=0.15u l=0.13u"
+    lappend lines ".ends"
+    foreach node [concat $nodes_p $nodes_n] {lappend lines "xl$node $node 0 vdd sampler_inputs"}
+    lappend lines "xtap_p tap_p 0 cap_cmim w=2u l=2u" "xtap_n tap_n 0 cap_cmim w=2u l=2u"
+    lappend lines ".ic v(np0)=0 v(np1)={vdd} v(nn0)=0 v(nn1)={vdd}" ""
+    return $lines
+}
+
+# Simulation and output lines of a tuning or table deck
+proc model::pair_run_lines {stop probe_lines} {
+    set nodes {}
+    foreach ring {p n} {
+        for {set k 10} {$k >= 0} {incr k -1} {lappend nodes n$ring$k}
+    }
+    set saved [concat [lmap node $nodes {string cat v( $node )}] {v(ctrl_p) v(ctrl_n) v(tap_p)}]
+    if {$probe_lines} {lappend saved v(xvco.vbn_p) v(xvco.vbp_p)}
+    set lines [list ".control" "set num_threads=1"]
+    lappend lines "save [join [lmap name $saved {regsub {v\((.*)\)} $name {\1}}] { }]"
+    lappend lines "tran 2n [format %.9g $stop]"
+    lappend lines "wrdata waves.txt [join $saved { }]"
+    lappend lines "rusage all" ".endc" ".end"
+    return $lines
+}
+
+# Step deck: the VCO pair behind the input resistors and the DAC
+# The DAC steps from c = -1 to c = 0 at zero input, as in the VCO pair
+# testbench, which gives the control-path delay through the real DAC.
 proc model::tuning_deck {corner root levels {probe_lines 0}} {
     variable elements
     set vdd [dict get $corner vdd]
@@ -347,7 +437,7 @@ proc model::tuning_deck {corner root levels {probe_lines 0}} {
     set stop [lindex $windows end 2]
     set edge 0.1e-9
 
-    set lines [deck_head $corner "model parameters: VCO pair tuning"]
+    set lines [deck_head $corner "model parameters: VCO pair control step"]
     lappend lines ".include $root/spice/dac.spice" ""
     lappend lines "vsupply vdd 0 {vdd}" "vreference vref_source 0 {vref}" "rreference vref_source vref 10"
     lappend lines "xbias vdd 0 ibias bias_ref" ""
@@ -383,33 +473,64 @@ proc model::tuning_deck {corner root levels {probe_lines 0}} {
         }
     }
     lappend lines "xdac vref 0 [join $ports { }] ctrl_p ctrl_n dac" ""
-
-    set nodes_p [lmap k {10 9 8 7 6 5 4 3 2 1 0} {string cat np $k}]
-    set nodes_n [lmap k {10 9 8 7 6 5 4 3 2 1 0} {string cat nn $k}]
-    lappend lines "xvco vdd 0 ibias ctrl_p ctrl_n [join $nodes_p { }] [join $nodes_n { }] tap_p tap_n vco_pair"
-    lappend lines "* sampler input gates on every ring node"
-    lappend lines ".subckt sampler_inputs node vss vdd"
-    lappend lines "xinp_n vss node vss vss sg13_lv_nmos w=0.15u l=0.13u"
-    lappend lines "xinn_n vss node vss vss sg13_lv_nmos w=0.15u l=0.13u"
-    lappend lines "xinp_p vdd node vdd vdd sg13_lv_pmos w=0.15u l=0.13u"
-    lappend lines "xinn_p vdd node vdd vdd sg13_lv_pmos w=0.15u l=0.13u"
-    lappend lines ".ends"
-    foreach node [concat $nodes_p $nodes_n] {lappend lines "xl$node $node 0 vdd sampler_inputs"}
-    lappend lines "xtap_p tap_p 0 cap_cmim w=2u l=2u" "xtap_n tap_n 0 cap_cmim w=2u l=2u"
-    lappend lines ".ic v(np0)=0 v(np1)={vdd} v(nn0)=0 v(nn1)={vdd}" ""
-
-    set saved [concat [lmap node [concat $nodes_p $nodes_n] {string cat v( $node )}] {v(ctrl_p) v(ctrl_n) v(tap_p)}]
-    if {$probe_lines} {lappend saved v(xvco.vbn_p) v(xvco.vbp_p)}
-    lappend lines ".control" "set num_threads=1"
-    lappend lines "save [join [lmap name $saved {regsub {v\((.*)\)} $name {\1}}] { }]"
-    lappend lines "tran 2n [format %.9g $stop]"
-    lappend lines "wrdata waves.txt [join $saved { }]"
-    lappend lines "rusage all" ".endc" ".end"
+    lappend lines {*}[pair_lines]
+    lappend lines {*}[pair_run_lines $stop $probe_lines]
     return [join $lines \n]\n
 }
 
-# Frequencies and control voltage of each level of a tuning run
-proc model::tuning_points {folder corner levels {probe_lines 0}} {
+# Table deck: the VCO pair with its control nodes driven
+# Each control node is driven around its rest voltage through the
+# resistance that the input resistor and the 15 DAC elements present, so
+# that the control difference steps through the levels with no DAC code.
+# bias is "reference" for the bias reference, or a current in amps from a
+# source of the testbench where the VCO pair stands alone.
+proc model::drive_deck {corner levels counts bias {probe_lines 0}} {
+    variable drive_length
+    set common [rest_common $corner]
+    set windows [drive_windows $counts]
+    set stop [lindex $windows end 2]
+    set edge 0.1e-9
+
+    set stop [expr {$stop + 10e-9}]
+
+    set lines [deck_head $corner "model parameters: VCO pair tuning"]
+    lappend lines "vsupply vdd 0 {vdd}"
+    if {$bias eq "reference"} {
+        lappend lines "xbias vdd 0 ibias bias_ref" ""
+    } else {
+        lappend lines "ibias vdd ibias [format %.6g $bias]" ""
+    }
+
+    # Build the drive waveforms
+    set drive_p {}
+    set drive_n {}
+    foreach difference $levels window $windows {
+        lassign $window start
+        set from [expr {$start == 0.0 ? 0.0 : $start + $edge}]
+        foreach time [list $from [lindex $window 2]] {
+            lappend drive_p [format %.9g $time] [format %.9g [expr {$common + $difference / 2.0}]]
+            lappend drive_n [format %.9g $time] [format %.9g [expr {$common - $difference / 2.0}]]
+        }
+    }
+    lappend lines "vdrive_p drive_p 0 pwl([join $drive_p { }])"
+    lappend lines "xdrive_p drive_p ctrl_p 0 rppd w=0.5u l=[format %.4g [expr {$drive_length * 1e6}]]u"
+    lappend lines "vdrive_n drive_n 0 pwl([join $drive_n { }])"
+    lappend lines "xdrive_n drive_n ctrl_n 0 rppd w=0.5u l=[format %.4g [expr {$drive_length * 1e6}]]u" ""
+    lappend lines {*}[pair_lines]
+    lappend lines {*}[pair_run_lines $stop $probe_lines]
+    return [join $lines \n]\n
+}
+
+# Periods of the slower ring that a window holds
+# A stopped ring holds none.
+proc model::window_periods {window fp fn} {
+    lassign $window start t1 t2
+    return [expr {($t2 - $t1) * min($fp, $fn)}]
+}
+
+# Frequencies and control voltage of each window of a tuning run
+# Each point also holds the periods of the slower ring in its window.
+proc model::tuning_points {folder corner windows {probe_lines 0}} {
     set nodes {}
     foreach ring {p n} {
         for {set k 10} {$k >= 0} {incr k -1} {lappend nodes n$ring$k}
@@ -428,14 +549,52 @@ proc model::tuning_points {folder corner levels {probe_lines 0}} {
         }
     }
     set points {}
-    foreach level $levels window [level_windows $levels] {
+    foreach window $windows {
         lassign $window start t1 t2
         set vd [expr {[measure::time_average $times [dict get $waves ctrl_p] $t1 $t2]
                       - [measure::time_average $times [dict get $waves ctrl_n] $t1 $t2]}]
-        lappend points [dict create code [lindex $level 0] input [lindex $level 1] vd $vd \
-            fp [ring_frequency $lists(p) $t1 $t2] fn [ring_frequency $lists(n) $t1 $t2]]
+        set fp [ring_frequency $lists(p) $t1 $t2]
+        set fn [ring_frequency $lists(n) $t1 $t2]
+        lappend points [dict create vd $vd fp $fp fn $fn periods [window_periods $window $fp $fn]]
     }
     return [list $points $waves]
+}
+
+# Count time of a table level from a straight line through two points
+# Returns 0 for a level that is left out.
+proc model::count_time {low high difference} {
+    variable count_periods
+    variable slowest_counted
+    set slowest inf
+    foreach ring {fp fn} {
+        set slope [expr {([dict get $high $ring] - [dict get $low $ring]) / ([dict get $high vd] - [dict get $low vd])}]
+        set predicted [expr {[dict get $low $ring] + $slope * ($difference - [dict get $low vd])}]
+        set slowest [expr {min($slowest, $predicted)}]
+    }
+    if {$slowest < $slowest_counted} {
+        return 0.0
+    }
+    return [expr {$count_periods / $slowest}]
+}
+
+# Split levels in rising order into decks of about equal length
+proc model::split_levels {levels counts decks} {
+    variable table_settle
+    set total 0.0
+    foreach count $counts {set total [expr {$total + $table_settle + $count}]}
+    set groups {}
+    set group {}
+    set sum 0.0
+    foreach level $levels count $counts {
+        lappend group [list $level $count]
+        set sum [expr {$sum + $table_settle + $count}]
+        if {[llength $groups] < $decks - 1 && $sum >= $total * ([llength $groups] + 1) / $decks} {
+            lappend groups $group
+            set group {}
+        }
+    }
+    if {[llength $group] > 0} {lappend groups $group}
+    return $groups
 }
 
 # Delay from a node 0 rise to the next tap rise, averaged over a window
@@ -511,35 +670,43 @@ proc model::figure {figures name} {
     return [dict get $figures $name]
 }
 
-# Levels of the tuning table, split over the decks
-# The second deck steps the DAC from c = -1 to c = 0, as the VCO pair
-# testbench does, and gives the control-path delay.
-proc model::table_decks {} {
-    return {
-        tune_high {{3 0.0 1.5e-6} {2 0.0 1.25e-6} {1 0.0}}
-        tune_rest {{-1 0.0} {0 0.0}}
-        tune_low {{-2 0.0} {-3 0.0 1.25e-6} {-4 0.0 1.5e-6}}
-    }
-}
-
-# Run every block deck of the model side by side and collect the parameters
-# extra is a list of name, folder and deck of more runs that go along.
-proc model::extract {corner root work {extra {}}} {
+# Run the block decks of the model and collect its parameters
+# mode is "converter" for every block of the loop, or "pair" for the VCO
+# pair alone, biased from the testbench with the DAC and the input
+# resistors left out. test_levels are control differences of further table
+# levels whose points are returned under the key test_points.
+proc model::extract {corner root work {mode converter} {test_levels {}}} {
     variable period
     variable band_hz
-    variable jitter_uvrms
     variable elements
-
-    set jobs [list dc [file join $work dc] [dc_deck $corner $root] \
-        noise [file join $work noise] [noise_deck $corner $root] \
-        sampler [file join $work sampler] [sampler_deck $corner]]
-    foreach {name levels} [table_decks] {
-        lappend jobs $name [file join $work $name] [tuning_deck $corner $root $levels [expr {$name eq "tune_rest"}]]
-    }
-    lappend jobs {*}$extra
-    set outcome [run_limited $jobs 3]
-
+    variable table_quarters
+    variable table_decks
+    variable level_time
+    variable near_count
+    variable test_count
+    set half [expr {[dict get $corner vdd] / 2.0}]
+    set step [coarse_step $corner]
     set cpu 0.0
+
+    # Run the step deck beside the static decks
+    if {$mode eq "converter"} {
+        set step_levels {{-1 0.0} {0 0.0}}
+        set step_windows [level_windows $step_levels]
+        set jobs [list step [file join $work step] [tuning_deck $corner $root $step_levels 1] \
+            sampler [file join $work sampler] [sampler_deck $corner] \
+            dc [file join $work dc] [dc_deck $corner $root] \
+            noise [file join $work noise] [noise_deck $corner $root] \
+            jitter [file join $work jitter] [jitter_deck $corner $root]]
+    } elseif {$mode eq "pair"} {
+        set pair_bias 2e-6
+        set step_counts [list [expr {0.8 * $level_time}] [expr {0.8 * $level_time}]]
+        set step_windows [drive_windows $step_counts]
+        set jobs [list step [file join $work step] \
+            [drive_deck $corner [list [expr {$step / 2.0}] [expr {-$step / 2.0}]] $step_counts $pair_bias 1]]
+    } else {
+        error "unknown extraction mode '$mode'"
+    }
+    set outcome [run_limited $jobs 3]
     foreach {name folder deck} $jobs {
         lassign [dict get $outcome $name] status seconds
         if {$status ne "ok"} {
@@ -548,71 +715,162 @@ proc model::extract {corner root work {extra {}}} {
         set cpu [expr {$cpu + $seconds}]
         puts "cpu_s_$name = [format %.1f $seconds]"
     }
+    lassign [tuning_points [file join $work step] $corner $step_windows 1] step_points step_waves
+    foreach point $step_points {
+        if {[dict get $point periods] < 2} {
+            error "step deck: a ring ran fewer than two periods at [format %.2f [expr {[dict get $point vd] * 1e3}]] mV"
+        }
+    }
+    lassign $step_points low high
+    if {[dict get $low vd] > [dict get $high vd]} {lassign [list $high $low] low high}
+
+    # Plan the table and test levels from the step deck
+    set levels {}
+    foreach quarter $table_quarters {
+        lappend levels [list [expr {$quarter * $step / 4.0}] table [expr {abs($quarter) <= 8}]]
+    }
+    foreach difference $test_levels {
+        lappend levels [list $difference test 1]
+    }
+    set levels [lsort -real -index 0 $levels]
+    set kept {}
+    set counts {}
+    foreach level $levels {
+        lassign $level difference role needed
+        set count [count_time $low $high $difference]
+        if {$count > 0.0 && $role eq "test"} {
+            set count [expr {max($count, $test_count)}]
+        } elseif {$count > 0.0 && $needed} {
+            set count [expr {max($count, $near_count)}]
+        }
+        if {$count == 0.0} {
+            if {$needed} {
+                error "a ring is predicted below the slowest counted frequency at [format %.2f [expr {$difference * 1e3}]] mV"
+            }
+            puts [format "table: level at %+.2f mV left out, a ring is predicted below %.2f MHz" \
+                [expr {$difference * 1e3}] [expr {$model::slowest_counted / 1e6}]]
+            continue
+        }
+        lappend kept $level
+        lappend counts $count
+    }
+
+    # Run the table decks, three at once
+    set bias [expr {$mode eq "converter" ? "reference" : $pair_bias}]
+    set jobs {}
+    set plan {}
+    set index 0
+    foreach group [split_levels $kept $counts $table_decks] {
+        incr index
+        set group_levels [lmap entry $group {lindex $entry 0}]
+        set group_counts [lmap entry $group {lindex $entry 1}]
+        lappend plan table_$index $group_levels $group_counts
+        lappend jobs table_$index [file join $work table_$index] \
+            [drive_deck $corner [lmap level $group_levels {lindex $level 0}] $group_counts $bias]
+    }
+    set outcome [run_limited $jobs 3]
+    set table {}
+    set tests {}
+    foreach {name group_levels group_counts} $plan {
+        lassign [dict get $outcome $name] status seconds
+        if {$status ne "ok"} {
+            error "$name: $status"
+        }
+        set cpu [expr {$cpu + $seconds}]
+        puts "cpu_s_$name = [format %.1f $seconds]"
+        lassign [tuning_points [file join $work $name] $corner [drive_windows $group_counts]] found
+        foreach level $group_levels point $found {
+            lassign $level difference role needed
+            if {[dict get $point periods] < 2} {
+                if {$needed} {
+                    error "$name: a ring ran fewer than two periods at [format %.2f [expr {$difference * 1e3}]] mV"
+                }
+                puts [format "table: level at %+.2f mV left out, a ring ran fewer than two periods" [expr {$difference * 1e3}]]
+                continue
+            }
+            if {$role eq "table"} {lappend table $point} else {lappend tests $point}
+        }
+    }
     puts "cpu_s_blocks = [format %.1f $cpu]"
+    foreach point $table {
+        puts [format "table: vd = %+8.2f mV  fp = %.4f MHz  fn = %.4f MHz" \
+            [expr {[dict get $point vd] * 1e3}] [expr {[dict get $point fp] / 1e6}] [expr {[dict get $point fn] / 1e6}]]
+    }
 
     # Input resistors and DAC elements
-    set figures [log_figures [file join $work dc]]
     set params [dict create vcm [dict get $corner vcm] vref [dict get $corner vref]]
-    foreach side {p n} {
-        dict set params rin_$side [figure $figures rin_$side]
-        foreach state {high low} {
-            dict set params dac_g_${state}_$side [lmap k [lsequence $elements] {
-                zero_floor [figure $figures g_${state}_$side$k]
-            }]
+    if {$mode eq "converter"} {
+        set figures [log_figures [file join $work dc]]
+        foreach side {p n} {
+            dict set params rin_$side [figure $figures rin_$side]
+            foreach state {high low} {
+                dict set params dac_g_${state}_$side [lmap k [lsequence $elements] {
+                    zero_floor [figure $figures g_${state}_$side$k]
+                }]
+            }
+        }
+    } else {
+        # With no DAC element the model's control nodes follow its input exactly.
+        dict set params vcm [rest_common $corner]
+        foreach side {p n} {
+            dict set params rin_$side 20e3
+            foreach state {high low} {
+                dict set params dac_g_${state}_$side [lrepeat $elements 0.0]
+            }
         }
     }
 
     # Noise and sampler
-    set noise [figure [log_figures [file join $work noise]] vn_uvrms]
-    set sampler [log_figures [file join $work sampler]]
-    if {[figure $sampler q_before] > [dict get $corner vdd] / 2.0} {
-        error "sampler did not take the first 300 mV decision"
-    }
-    set decision [figure $sampler decision]
-    if {$decision <= 0 || $decision > $period / 2.0} {
-        error "sampler decision of $decision s is outside half a clock period"
-    }
-
-    # Tuning table, in rising control voltage
-    set half [expr {[dict get $corner vdd] / 2.0}]
-    set points {}
-    foreach {name levels} [table_decks] {
-        lassign [tuning_points [file join $work $name] $corner $levels [expr {$name eq "tune_rest"}]] found waves
-        lappend points {*}$found
-        if {$name eq "tune_rest"} {
-            set rest_waves $waves
-            set rest_window [lindex [level_windows $levels] 1]
+    if {$mode eq "converter"} {
+        set noise [figure [log_figures [file join $work noise]] vn_uvrms]
+        set sampler [log_figures [file join $work sampler]]
+        if {[figure $sampler q_before] > $half} {
+            error "sampler did not take the first 300 mV decision"
         }
-    }
-    set points [lsort -real -index 5 [lmap point $points {list {*}$point}]]
-    set points [lmap point $points {dict create {*}$point}]
-    foreach point $points {
-        puts [format "table: c = %2d  vd = %+8.2f mV  fp = %.4f MHz  fn = %.4f MHz" [dict get $point code] \
-            [expr {[dict get $point vd] * 1e3}] [expr {[dict get $point fp] / 1e6}] [expr {[dict get $point fn] / 1e6}]]
+        set decision [figure $sampler decision]
+        if {$decision <= 0 || $decision > $period / 2.0} {
+            error "sampler decision of $decision s is outside half a clock period"
+        }
+    } else {
+        # No sampler and no noise source in the pair's own bench, where the
+        # model is held in reset.
+        set noise 0.0
+        set decision 0.0
+        set jitter 0.0
     }
 
-    # Control path and tap buffer at the c = -1 to 0 step
-    lassign $rest_window step t1 t2
-    set times [dict get $rest_waves time]
-    set rises [measure::crossings $times [dict get $rest_waves np0] $half rise]
+    # Control path and tap buffer at the step
+    lassign [lindex $step_windows 1] step_time t1 t2
+    set times [dict get $step_waves time]
+    set rises [measure::crossings $times [dict get $step_waves np0] $half rise]
     set ripple [expr {1.0 / [frequency $rises $t1 $t2] / 11.0}]
     set delay 0.0
     foreach line {vbn_p vbp_p} {
-        set settled [settle_time $times [dict get $rest_waves $line] $step $ripple \
-            [list [expr {$step - 0.3e-6}] $step] [list [expr {$step + 0.4e-6}] [expr {$step + 0.7e-6}]]]
+        set settled [settle_time $times [dict get $step_waves $line] $step_time $ripple \
+            [list [expr {$step_time - 0.3e-6}] $step_time] [list [expr {$step_time + 0.4e-6}] [expr {$step_time + 0.7e-6}]]]
         if {$settled > $delay} {set delay $settled}
     }
 
     dict set params ctrl_delay $delay
-    dict set params tap_delay [tap_delay $rest_waves $half $t1 $t2]
+    dict set params tap_delay [tap_delay $step_waves $half $t1 $t2]
     dict set params decision_delay $decision
     dict set params noise_uvrms $noise
-    dict set params jitter_uvrms $jitter_uvrms
     dict set params band_hz $band_hz
     dict set params sample_rate [expr {1.0 / $period}]
-    dict set params tune_vd [lmap point $points {dict get $point vd}]
-    dict set params tune_f_p [lmap point $points {dict get $point fp}]
-    dict set params tune_f_n [lmap point $points {dict get $point fn}]
+    dict set params tune_vd [lmap point $table {dict get $point vd}]
+    dict set params tune_f_p [lmap point $table {dict get $point fp}]
+    dict set params tune_f_n [lmap point $table {dict get $point fn}]
+
+    # Ring jitter from the starving units, through the rings at rest
+    if {$mode eq "converter"} {
+        set rest [rest_tuning $params]
+        set jitter [jitter_estimate [log_figures [file join $work jitter]] \
+            [dict get $rest frequency] [dict get $rest pair_gain] [dict get $rest divider]]
+        puts "jitter_uvrms = [format %.2f $jitter]"
+    }
+    dict set params jitter_uvrms $jitter
+    dict set params test_points $tests
+    dict set params cpu_s $cpu
     return $params
 }
 
@@ -679,4 +937,57 @@ proc model::run {work params_path seed stimulus settle record {start 2.1e-6} {na
     }
     set codes [measure::recorded_codes [measure::read_trace $trace] $settle $record]
     return [dict create codes $codes loop_gain_b $gain seconds $seconds]
+}
+
+# Input of the model that gives a control difference while reset holds it
+# In reset the logic selects 7 elements on the P side and 8 on the N side.
+# Each control node is the summing node of its input resistor and its
+# elements, so the control difference is linear in the input.
+proc model::input_for_difference {params difference} {
+    variable elements
+    set vcm [dict get $params vcm]
+    set vref [dict get $params vref]
+    foreach side {p n} high {7 8} sign {1.0 -1.0} {
+        set conductance 0.0
+        set current 0.0
+        for {set k 0} {$k < $elements} {incr k} {
+            if {$k < $high} {
+                set g [lindex [dict get $params dac_g_high_$side] $k]
+                set conductance [expr {$conductance + $g}]
+                set current [expr {$current + $g * $vref}]
+            } else {
+                set conductance [expr {$conductance + [lindex [dict get $params dac_g_low_$side] $k]}]
+            }
+        }
+        set rin [dict get $params rin_$side]
+        set total [expr {1.0 / $rin + $conductance}]
+        set node($side) [expr {($vcm / $rin + $current) / $total}]
+        set gain($side) [expr {0.5 / $rin / $total}]
+    }
+    return [expr {($difference - ($node(p) - $node(n))) / ($gain(p) + $gain(n))}]
+}
+
+# Change of fp - fn over one coarse step around rest, from the table
+# The secant runs between the table points nearest to half a step on
+# either side of rest.
+proc model::table_span {params step} {
+    set points [lmap vd [dict get $params tune_vd] fp [dict get $params tune_f_p] fn [dict get $params tune_f_n] {
+        list $vd [expr {$fp - $fn}]
+    }]
+    if {[llength $points] < 2} {
+        error "the table has fewer than two points"
+    }
+    foreach target [list [expr {-$step / 2.0}] [expr {$step / 2.0}]] name {low high} {
+        set best [lindex $points 0]
+        foreach point $points {
+            if {abs([lindex $point 0] - $target) < abs([lindex $best 0] - $target)} {set best $point}
+        }
+        set $name $best
+    }
+    lassign $low low_vd low_difference
+    lassign $high high_vd high_difference
+    if {$high_vd <= $low_vd} {
+        error "no table points on both sides of rest"
+    }
+    return [expr {($high_difference - $low_difference) / ($high_vd - $low_vd) * $step}]
 }

@@ -192,12 +192,35 @@ proc top::deck {corner root label input stop} {
     return [join $lines \n]\n
 }
 
+# Simulation slots of the machine
+# Every ngspice run of the benches takes one of as many slots as the machine
+# has cores, over every bench and corner that signoff starts at once, so
+# that no run is slowed by more runs than there are cores. A slot is an
+# flock on a file in a folder that every run on the machine shares, and the
+# kernel releases it when the run ends in any way.
+proc top::slot_files {} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}] huivcoadc_slots]
+    file mkdir $folder
+    set cores [string trim [exec getconf _NPROCESSORS_ONLN]]
+    if {![string is integer -strict $cores] || $cores < 1} {
+        error "cannot read the number of cores: '$cores'"
+    }
+    set files {}
+    for {set k 0} {$k < $cores} {incr k} {
+        set path [file join $folder slot_$k]
+        if {![file exists $path]} {close [open $path a]}
+        lappend files $path
+    }
+    return $files
+}
+
 # Start one ngspice run in its own folder
 # The kit's spiceinit loads the device models; one thread a run. The run
-# writes its exit status to a file when it ends.
-proc top::start {folder deck} {
+# waits for a free slot, polling every poll seconds, and writes its exit
+# status to a file when it ends.
+proc top::start {folder deck {poll 3}} {
     file mkdir $folder
-    file delete [file join $folder exit_status]
+    file delete [file join $folder exit_status] [file join $folder exit_status.part]
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     set init [open [file join $folder .spiceinit] w]
     puts $init [string map [list {$PDK_ROOT/$PDK} [file join $::env(PDK_ROOT) ihp-sg13g2]] [read [set handle [open $kit]]][close $handle]]
@@ -207,7 +230,20 @@ proc top::start {folder deck} {
     set out [open [file join $folder run.sp] w]
     puts -nonewline $out $deck
     close $out
-    exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1; echo \$? > exit_status.part && mv exit_status.part exit_status" < /dev/null &
+    set script {
+        cd "$1" || exit 1
+        poll=$2
+        shift 2
+        while [ ! -e exit_status.part ]; do
+            for slot in "$@"; do
+                flock -n -E 75 "$slot" sh -c 'ngspice -b run.sp > run.log 2>&1; echo $? > exit_status.part'
+                [ -e exit_status.part ] && break
+            done
+            [ -e exit_status.part ] || sleep "$poll"
+        done
+        mv exit_status.part exit_status
+    }
+    exec sh -c $script sh $folder $poll {*}[slot_files] < /dev/null > [file join $folder slot.log] 2>@1 &
 }
 
 # Run a set of decks side by side
@@ -215,17 +251,17 @@ proc top::start {folder deck} {
 # a list of status and analysis seconds. The runs are polled through a file
 # that each writes when it exits, because closing a pipe channel waits for
 # its process.
-proc top::run_all {jobs {poll_ms 2000}} {
-    return [wait_all [start_all $jobs] $poll_ms]
+proc top::run_all {jobs {poll_ms 2000} {slot_poll 3}} {
+    return [wait_all [start_all $jobs $slot_poll] $poll_ms]
 }
 
 # Start a set of decks and return the running list for wait_all
-proc top::start_all {jobs} {
+proc top::start_all {jobs {slot_poll 3}} {
     set running {}
     foreach {name folder deck} $jobs {
         puts "$name: starting in $folder"
         flush stdout
-        start $folder $deck
+        start $folder $deck $slot_poll
         lappend running $name $folder
     }
     return $running
