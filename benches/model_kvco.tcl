@@ -34,9 +34,14 @@ foreach centre $centres {
 puts "model_kvco: block simulations at [dict get $corner name], $mode"
 if {[catch {
     set params [model::extract $corner $root $work $mode $levels]
-    set params_path [file join $work model.params]
-    model::write_params $params_path $params \
+    model::write_params [file join $work model.params] $params \
         "Model parameters from the block simulations at [dict get $corner name], $mode"
+
+    # Turn the model's noise off, because the transistor runs are noiseless
+    set quiet [dict merge $params {noise_uvrms 0 jitter_uvrms 0}]
+    set params_path [file join $work model_quiet.params]
+    model::write_params $params_path $quiet \
+        "Model parameters from the block simulations at [dict get $corner name], $mode, noise and jitter off"
     set transistor_points [dict get $params test_points]
     if {[llength $transistor_points] != [llength $levels]} {
         error "[llength $transistor_points] transistor points for [llength $levels] levels"

@@ -99,6 +99,12 @@ foreach {name level} $levels {
         }
 
         dict set results $name mean_code [measure::mean $codes]
+
+        # Find the first sample after release that stays in lock
+        # The band is the one of the logic bench, 16 LSB about the record's
+        # mean, because codes in lock swing by about 9 LSB from sample to sample.
+        set released [lmap sample $samples {expr {[dict get $sample reset] ? [dict get $sample code] : [continue]}}]
+        dict set results $name first_valid [measure::first_settled $released [measure::mean $codes] 16]
         dict set results $name residue [expr {abs([measure::mean [lrange $codes 0 [expr {$record / 2 - 1}]]] - [measure::mean [lrange $codes [expr {$record / 2}] end]])}]
         dict set results $name tap_mismatch $mismatch
         dict set results $name seconds $seconds
@@ -137,6 +143,10 @@ foreach ring {p n} {
     puts "tap_edges_logic_${ring} = [dict get $results 0 tap_edges_logic_$ring]"
 }
 puts "tap_edge_mismatch = [tcl::mathop::+ {*}$mismatches]"
+foreach {name level} $levels {
+    puts "first_valid_sample_$name = [dict get $results $name first_valid]"
+}
+puts "first_valid_sample = [tcl::mathfunc::max {*}[lmap {name level} $levels {dict get $results $name first_valid}]]"
 puts "settle_residue_lsb = [format %.3f [tcl::mathfunc::max {*}$residues]]"
 puts "ctrl_rest_p_v = [format %.4f $rest_p]"
 puts "ctrl_rest_n_v = [format %.4f $rest_n]"

@@ -81,9 +81,36 @@ Noise
 Two seeded Gaussian sources are added to the input, each drawn at the
 rising clock edge and held for one sample. Each is sized so that its share
 in the signal band equals its figure: the front-end noise from the noise
-testbench (a .noise estimate), and a ring jitter of 15 uVrms input-referred,
-which is an estimate of the plan and is not simulated. A value of 0 turns
-either off. ``+model_seed=N`` sets the seed.
+testbench (a .noise estimate), and the ring jitter estimate below. A value
+of 0 turns either off. ``+model_seed=N`` sets the seed.
+
+The ring jitter is estimated from the starving units of one ring stage. The
+jitter deck sets up the front end of the noise testbench and offsets the
+input until both control nodes sit at the rest point, about 0.55 V each. It
+then reads the starving lines vbp_p and vbn_p there. Copies of the PMOS unit
+(5.25u/0.5u over its 16u rppd) and of the NMOS unit (1u/1u over its 24u
+rppd) are biased from noiseless sources at those line voltages, with their
+drains at mid-supply, and a .noise run integrates the drain current noise
+:math:`i_p` and :math:`i_n` of each unit from 1 Hz to 10 kHz. A ring period
+is the sum of 22 half-stage delays, each inversely proportional to the
+current :math:`I_p` or :math:`I_n` of its own unit, and the two rings are
+independent, so the jitter referred to the input is
+
+.. math::
+
+   v_j = \frac{\sqrt{2}\, f_0}{K\, D} \cdot
+         \frac{\sqrt{11 \left( (i_p/I_p)^2 + (i_n/I_n)^2 \right)}}{22}
+
+with the rest frequency :math:`f_0` and the pair gain
+:math:`K = d(f_p - f_n)/dv_d` at rest from the tuning table, and the divider
+:math:`D = dv_d/dv_{in}` of the control nodes at c = 0 (about 0.64) from the
+input resistors and DAC elements. Every unit is taken as noisy for the
+whole period, although it conducts only while its stage switches, so the
+figure overstates the jitter. The noise testbench leaves the units out, so
+the two figures add without counting any noise twice. The estimate is
+14.7 uVrms at tt_1p20V_27C, 13.3 uVrms at ss_1p08V_m40C and 16.0 uVrms at
+ff_1p32V_105C (``jitter_uvrms`` of ``model_sndr``, ``signoff sim`` at each
+corner without mismatch).
 
 Interface
 ---------
@@ -159,10 +186,10 @@ Block parameters
 ----------------
 
 ``benches/lib/model.tcl`` writes the decks of the block parameters, runs
-them three at a time in the work folder of a command bench and writes one
-parameter file. Every deck includes ``$SIGNOFF_HEADER`` and
-``$SIGNOFF_NETLIST``, so the VCO pair is its extracted layout wherever the
-configuration has one.
+them in the work folder of a command bench and writes one parameter file.
+Every deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the VCO
+pair is its extracted layout wherever the configuration has one. Each run
+takes one of the machine's simulation slots (see the README).
 
 .. list-table::
    :header-rows: 1
@@ -173,45 +200,79 @@ configuration has one.
    * - dc
      - rin_pair and the dac level of the converter, both control nodes held at 0.45 V and at 0.65 V, the selects set by the coarse code from -8 to 7 as the logic sets them
      - rin_p, rin_n, element conductances
-   * - tune_high, tune_rest, tune_low
-     - VCO pair with its sampler-input and tap loads behind rin_pair and the dac, at coarse codes 3 to -4 with the inputs at vcm
-     - tuning table from -150 to +150 mV, control-path delay at the c = -1 to 0 step, tap delay
+   * - step
+     - VCO pair with its sampler-input and tap loads behind rin_pair and the dac, stepped from c = -1 to c = 0 at zero input
+     - control-path delay, tap delay, and the two points that size the table levels
+   * - table_1 to table_3
+     - VCO pair with its sampler-input and tap loads, each control node driven around its rest voltage through an rppd of the input resistor in parallel with 15 elements (12.7 kOhm at tt)
+     - tuning table
    * - noise
      - the front end of the noise testbench, sparse solver
      - noise_uvrms
+   * - jitter
+     - the front end of the noise testbench and one PMOS and one NMOS starving unit at the rest bias of the lines
+     - jitter_uvrms
    * - sampler
      - one sampler with the clock buffer and 21 other samplers, 300 mV after 300 mV of the other sign (a 1 mV input is decided the wrong way by the offset of a mismatch sample; the 1 mV decision is the sampler testbench's figure)
      - decision_delay
 
-Each level of the tuning decks holds 1 us (1.25 us at codes 2 and -3, 1.5 us
-at 3 and -4), and its frequencies are counted after 0.25 us over whole
-cycles of every ring node, rising and falling, so that a ring of about
-1.4 MHz still shows a whole cycle on some node. The control voltage is
-averaged over the same window. A ring with no whole cycle on any node is
-entered as stopped. Each element's
-conductances come from its step between the two coarse codes that switch it,
-at both held voltages, so an element is seen through its own select and
-output wiring in the level netlist. The control-path
+The tuning table holds 18 levels of the control difference: every quarter
+of a coarse step (10.67 mV) from -2 to +2 steps except rest itself, and
++/-3 steps. Rest is left out because the two rings run at one frequency
+there and pull each other. Each level settles for 0.15 us and is counted
+over at least 2.2 periods of the slower ring, rounded up to a whole number
+of periods of the beat between the rings. The rings pull each other through
+the supply and the wiring by about 0.1% of their frequency at that beat,
+and over whole beat periods the pull averages out (counted over 0.5 us
+instead, one level scattered by 2 kHz in fp - fn, over one beat by 0.1 to
+0.3 kHz). Both frequencies are predicted for this from straight lines
+through the two levels of the step deck, and a level predicted below
+0.5 MHz is left out. The frequencies are counted over whole cycles of every
+ring node, rising and falling, and the control difference is averaged over
+the same window. A ring that runs fewer than two periods in its window
+stops the bench within two steps of rest and drops the level beyond.
+
+Each element's conductances come from its step between the two coarse
+codes that switch it, at both held voltages, so an element is seen through
+its own select and output wiring in the level netlist. The control-path
 delay is taken from the two starving lines of ring P as in the VCO pair
 testbench, averaged over one ripple period. These transients run at
 ``reltol=1e-3`` to keep the benches inside their CPU budget. Each deck draws
 its own mismatch, so within one sample the DAC elements of the model come
-from the dc deck and the tuning table from the tuning decks.
+from the dc deck and the tuning table from the table decks.
+
+With ``--pair``, ``model_kvco`` takes the VCO pair alone (the configuration
+of the drawn block): the table decks bias it from a 2 uA source of the
+testbench instead of the bias reference, the step deck steps the driven
+control difference from +21.3 to -21.3 mV, and the parameter file gives the
+model no DAC element, so its control difference follows its input exactly.
 
 Benches
 -------
 
-``model_kvco`` runs the block decks and, beside them, the VCO pair at c = 0
-with the inputs at 8, 58, -58 and -8 mV, which puts two control points near
-vd = 0 and -43 mV, halfway between points of the table, each stepped by
-about 32 mV. The model runs held in reset, where the logic keeps c = 0, at
-the same inputs, each held four times as long because the model has only its
-tap edges to count. On both, the gain is the change of fp - fn per volt of
-the control difference, with the frequencies counted over whole cycles after
-the same 0.25 us of settling. ``error_pct`` is the larger magnitude of the two relative
-errors.
+``model_kvco`` compares the model's VCO gain with the transistors at four
+control points between table points, at 1.75 and 5.75 quarter steps on
+either side of rest. Each gain is local: the change of fp - fn between two
+levels a quarter step apart (1.25 and 2.25, 5.25 and 6.25 quarter steps),
+simulated in the table decks on the transistors and taken the same way on
+the model, which is held in reset with its noise off, its input set so that
+its control difference matches each transistor level. ``error_pct`` is the
+largest difference of the gains in percent (row kvco_match, 3%).
 
-``model_sndr`` runs the block decks of its corner and sample, then the model
-on a 0.2 V tone in bin 17 of a 2^15-sample record at 2 MS/s (1037.6 Hz),
-after 256 settling samples. It prints ``sndr_db`` from ``spectrum::sndr``
-over 10 kHz, ``loop_gain_b`` and ``record_samples``.
+The same bench gives the shape of the law between table points:
+``shape_pct`` is the largest difference of the model's fp - fn from the
+transistors' at the four levels within one coarse step of rest, as a share
+of the change of fp - fn over one coarse step around rest. The model's value
+is moved along its own local gain to the transistor's control difference
+first. The row kvco_shape holds it to 0.4%. At 60 dB, the SNDR of the row
+sndr, the in-band error is 141 uVrms at the input. A misfit of the law
+adds in-band error as the residue sweeps it, about 170 uVrms for each
+percent of shape at tt_1p20V_27C (model_sndr with noise and jitter off:
+71.5 dB on a table with a shape of 0.06 to 0.16% against 68.0 dB at 0.25 to
+0.35%, and 73.7 dB once the table is smoothed). A misfit of 0.4% adds at
+most 72 uVrms, a quarter of the error power at 60 dB, so the row sndr moves
+by at most 1 dB because of the law.
+
+``model_sndr`` runs the model over 2^15 samples with a -6 dBFS tone in bin
+17 (1037.6 Hz) and prints ``sndr_db``, the loop gain ``loop_gain_b`` and
+the noise and jitter it used.

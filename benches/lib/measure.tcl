@@ -249,3 +249,27 @@ proc measure::largest_difference {first second} {
     }
     return $largest
 }
+
+# First sample from which every code stays within a band of a final code
+# codes holds the codes from the first sample after reset release on, and
+# the result counts that sample as 1. A record whose last code is outside
+# the band has no such sample.
+proc measure::first_settled {codes final band} {
+    if {[llength $codes] == 0} {
+        error "no codes"
+    }
+    foreach value [list $final $band {*}$codes] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    set first 0
+    for {set k [expr {[llength $codes] - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $codes $k] - $final) > $band} break
+        set first [expr {$k + 1}]
+    }
+    if {$first == 0} {
+        error "the last code is outside the band"
+    }
+    return $first
+}

@@ -21,26 +21,25 @@ namespace eval model {
     # Tuning table in quarter coarse steps of the control difference from
     # rest: four points a step within two steps, then three steps out. The
     # loop keeps the control difference within a step of rest, and beyond
-    # the table the model continues each ring on a straight line.
-    variable table_quarters {-12 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 12}
+    # the table the model continues each ring on a straight line. Rest itself
+    # is left out, because there the two rings run at one frequency and pull
+    # each other (see the count below).
+    variable table_quarters {-12 -8 -7 -6 -5 -4 -3 -2 -1 1 2 3 4 5 6 7 8 12}
 
     # Levels of the table decks
     # Each level settles for 0.15 us, ten time constants of the control path
-    # at the slow corner, and is counted over 2.2 periods of the slower ring,
-    # as predicted by a straight line through the two levels of the step
-    # deck. A level predicted below 0.5 MHz is left out of the table, because
-    # it would hold the deck for microseconds.
+    # at the slow corner, and is counted over at least 2.2 periods of the
+    # slower ring. The two rings pull each other through the supply and the
+    # wiring, which moves each frequency by about 0.1% at their beat, so a
+    # count is a whole number of beat periods, after which that pull
+    # averages out. Both frequencies are predicted by straight lines through
+    # the two levels of the step deck. A level predicted below 0.5 MHz is left
+    # out of the table, because it would hold the deck for microseconds.
     variable table_settle 0.15e-6
     variable count_periods 2.2
     variable slowest_counted 0.5e6
+    variable beat_slowest 0.2e6
     variable table_decks 3
-
-    # Shortest count of a level within two steps of rest, and of a test level
-    # The rings pull each other a little, so a frequency counted over two
-    # periods scatters by about 0.1%. Longer counts near rest keep that
-    # scatter under a third of the model's gain budget.
-    variable near_count 1.0e-6
-    variable test_count 1.6e-6
 
     # Integration settings of the block transients
     # reltol 1e-3 keeps the tuning decks inside the CPU budget of the model
@@ -560,21 +559,28 @@ proc model::tuning_points {folder corner windows {probe_lines 0}} {
     return [list $points $waves]
 }
 
-# Count time of a table level from a straight line through two points
-# Returns 0 for a level that is left out.
+# Count time of a table level from straight lines through two points
+# The count holds at least count_periods of the slower ring and is a whole
+# number of periods of the beat between the rings. Returns 0 for a level
+# that is left out.
 proc model::count_time {low high difference} {
     variable count_periods
     variable slowest_counted
-    set slowest inf
+    variable beat_slowest
     foreach ring {fp fn} {
         set slope [expr {([dict get $high $ring] - [dict get $low $ring]) / ([dict get $high vd] - [dict get $low vd])}]
-        set predicted [expr {[dict get $low $ring] + $slope * ($difference - [dict get $low vd])}]
-        set slowest [expr {min($slowest, $predicted)}]
+        set predicted($ring) [expr {[dict get $low $ring] + $slope * ($difference - [dict get $low vd])}]
     }
+    set slowest [expr {min($predicted(fp), $predicted(fn))}]
     if {$slowest < $slowest_counted} {
         return 0.0
     }
-    return [expr {$count_periods / $slowest}]
+    set count [expr {$count_periods / $slowest}]
+    set beat [expr {abs($predicted(fp) - $predicted(fn))}]
+    if {$beat < $beat_slowest} {
+        error "the rings beat too slowly at [format %.2f [expr {$difference * 1e3}]] mV to be counted"
+    }
+    return [expr {ceil($count * $beat) / $beat}]
 }
 
 # Split levels in rising order into decks of about equal length
@@ -682,15 +688,13 @@ proc model::extract {corner root work {mode converter} {test_levels {}}} {
     variable table_quarters
     variable table_decks
     variable level_time
-    variable near_count
-    variable test_count
     set half [expr {[dict get $corner vdd] / 2.0}]
     set step [coarse_step $corner]
     set cpu 0.0
 
     # Run the step deck beside the static decks
     if {$mode eq "converter"} {
-        set step_levels {{-1 0.0} {0 0.0}}
+        set step_levels {{-1 0.0 1.25e-6} {0 0.0 1.25e-6}}
         set step_windows [level_windows $step_levels]
         set jobs [list step [file join $work step] [tuning_deck $corner $root $step_levels 1] \
             sampler [file join $work sampler] [sampler_deck $corner] \
@@ -699,7 +703,7 @@ proc model::extract {corner root work {mode converter} {test_levels {}}} {
             jitter [file join $work jitter] [jitter_deck $corner $root]]
     } elseif {$mode eq "pair"} {
         set pair_bias 2e-6
-        set step_counts [list [expr {0.8 * $level_time}] [expr {0.8 * $level_time}]]
+        set step_counts [list $level_time $level_time]
         set step_windows [drive_windows $step_counts]
         set jobs [list step [file join $work step] \
             [drive_deck $corner [list [expr {$step / 2.0}] [expr {-$step / 2.0}]] $step_counts $pair_bias 1]]
@@ -738,11 +742,6 @@ proc model::extract {corner root work {mode converter} {test_levels {}}} {
     foreach level $levels {
         lassign $level difference role needed
         set count [count_time $low $high $difference]
-        if {$count > 0.0 && $role eq "test"} {
-            set count [expr {max($count, $test_count)}]
-        } elseif {$count > 0.0 && $needed} {
-            set count [expr {max($count, $near_count)}]
-        }
         if {$count == 0.0} {
             if {$needed} {
                 error "a ring is predicted below the slowest counted frequency at [format %.2f [expr {$difference * 1e3}]] mV"

@@ -151,4 +151,29 @@ test count_near-1 {within the tolerance on either side} {
     measure::count_near {1.0 2.0 2.95 3.05 4} 3 0.1
 } 2
 
+# First settled sample after reset release
+test first_settled-1 {saturated codes of the other sign, then the pattern} {
+    measure::first_settled {0 0 135 135 120 60 9 0 -9 0 9 0 -9} 0 16
+} 7
+
+test first_settled-2 {a code outside the band late in the record moves the sample} {
+    measure::first_settled {0 9 0 -9 40 0 9 0 -9} 0 16
+} 6
+
+test first_settled-3 {the band is taken about the final code} {
+    measure::first_settled {-135 -120 -100 -95 -90 -96} -95 10
+} 3
+
+test first_settled-4 {a record that ends outside the band fails} -body {
+    measure::first_settled {0 9 0 40} 0 16
+} -returnCodes error -match glob -result {*outside the band*}
+
+test first_settled-5 {a garbled code fails} -body {
+    measure::first_settled {0 x 0} 0 16
+} -returnCodes error -match glob -result {*not a number*}
+
+test first_settled-6 {no codes fail} -body {
+    measure::first_settled {} 0 16
+} -returnCodes error -match glob -result {*no codes*}
+
 cleanupTests
