@@ -7,7 +7,11 @@ source [file join [file dirname [info script]] lib model.tcl]
 set root [pwd]
 set corner [top::corner]
 set work $::env(SIGNOFF_DIR)
-set settle 16
+
+# Settle 20 samples, then record 16
+# A start at full scale reaches its settled band at sample 18 at the slow
+# corner, and the steady code pattern repeats every 4 samples.
+set settle 20
 set record 16
 set stop [expr {[top::released_fall [expr {$settle + $record - 1}]] + 0.1 * $top::period}]
 set full_scale 0.4

@@ -54,13 +54,18 @@ is still open.
      - The record began 2 us after reset release while the bias needs about
        10 us, so 42% of the start error remained after 4 samples.
      - risk to dc_codes, idd reads low
-     - Reset released once the bias has settled, 16 settling samples before
-       each 32-sample record.
+     - Reset released once the bias has settled, 20 settling samples before
+       each 16-sample record of top_dc, 16 before each 32-sample segment of
+       top_ramp.
      - The bias settles within 1% in 1.6 us at the typical corner with its
        VCO pair load (bias_startup, 1.1 to 1.6 us over the corners), so the
        whole-converter runs release reset at 2.1 us. top_dc prints
-       settle_residue_lsb (1.44, 1.00 and 1.13 LSB at tt, ss and ff) and the
-       analysis time of each level.
+       settle_residue_lsb, the analysis time of each level and the first
+       sample after release from which every code stays within 16 LSB of
+       the record's mean (first_valid_sample). With 16 settling samples the
+       CI run of the counter repair showed sample 18 at -0.4 V and 17 at
+       +0.4 V at ss, so the levels now settle for 20 samples. The first
+       ramp segment starts at -FS at tt, where that sample was 16.
    * - R4
      - Five whole circuits in one deck would share one Icarus instance, and
        would cost 70 to 110 CPU minutes in one process.
@@ -329,3 +334,91 @@ The cases below were found there.
      - Listed in ``signoff/pending``. The SNDR of the real-number model at
        these loop gains will show whether the circuit must change.
 
+
+Review of the model and sign-off landing
+----------------------------------------
+
+The landing of the real-number model, the logic flow and the datasheet was
+reviewed with its CI runs and with runs of the model on the parameter files
+of those runs. The plan's next steps were reviewed as well, by a reviewer
+who had no part in them, hunting faults at the boundaries between parts
+(items P1 to P5 of that review). The table below holds the findings that
+this project has acted on. P1, P3 and P4 concern the drawn front end and
+bias reference, which are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A clean clone passed CI in 47 minutes on an idle machine and failed
+       after 85 minutes with 25 CPU-minutes of other work beside it:
+       top_dc and top_ramp at tt met their 60-minute limits, because about
+       60 simulations shared 8 cores.
+     - blocks every landing
+     - Every simulation of the command benches takes one of as many slots
+       as the machine has cores, DC levels record 16 samples, the planted
+       DAC fault is aimed at one model run, the bias release runs without
+       a ring load, the tuning table leaves the DAC switches out, and both
+       configurations are signed off side by side (note "Sign-off: time
+       limits met under load").
+     - The CI run recorded in the README, with the sum of every
+       simulation's analysis time that ``.ci/run`` prints.
+   * - P2
+     - At idle-core speeds the sign-off needs about 6 CPU-hours, and a
+       denser tuning table adds more. Looser tolerance or longer steps would
+       move the codes.
+     - CI fails or a row weakens
+     - As M1, with tolerance and time-step settings left alone, and every
+       bench's limit at least twice its wall time in the recorded run.
+     - The recorded CI run (README), the ``cpu_s`` figure of every bench.
+   * - M2
+     - The model interpolated its 8-point tuning table linearly, so its gain
+       jumped at every table point. Resampling the same points through a
+       spline moved the SNDR from 61.97 to 71.56 dB at ss, so the row sndr
+       measured the model's table more than the circuit.
+     - sndr reads low
+     - A local cubic law with a continuous slope through the running
+       points, clamped at 0 Hz beyond them (doc/model.rst), on a table of 18
+       points a quarter coarse step apart within two steps of rest. Each
+       level is counted over whole periods of the beat between the rings,
+       because the rings pull each other by about 0.1% of their frequency
+       and a table counted over two ring periods scattered by 2 kHz, which
+       the law then turned into harmonics (71.5 against 68.0 dB of the model
+       without noise at tt).
+     - ``model_kvco``: local gains at four control points between table
+       points in both configurations (kvco_match), and the row kvco_shape
+       of the project's own at every corner. ``make test-model``: the law
+       against known answers.
+   * - P5
+     - The end levels of the tuning decks counted over 1.25 us entered a
+       ring near 0.5 MHz at ss as stopped at 0 Hz, and a midpoint gain check
+       on a quarter-step table passes a linear law to second order.
+     - sndr measures the model's law again
+     - Only points where both rings run enter the law. Every level is
+       counted over at least 2.2 periods of its slower ring, and a level
+       predicted below 0.5 MHz is left out. The gain is checked locally
+       over a quarter step at points between table points, and the shape
+       between table points has its own row.
+     - ``model_kvco`` at every corner in both configurations (kvco_match,
+       kvco_shape); the bench stops when a level within two steps of rest
+       holds fewer than two periods of a ring.
+   * - M3
+     - After a start at full scale the late ring's counter lost the two
+       tap edges that released its reset synchroniser, and a ring that had
+       stopped with its tap high had its last edge taken as counted, so its
+       phase stepped by a cycle once (five listed misses of the logic
+       testbench).
+     - start-up step of one cycle
+     - The synchroniser's stages stand in for the first two Gray counts, so
+       the counter counts every edge from the release, and a ring that has
+       not moved since the release with its tap high takes its falling copy
+       as it is (note "Start from reset at full-scale input").
+     - ``make test-logic`` (649 checks, no listed miss), the logic bench
+       (183 checks, failures 0), and 264 further starts over every stop
+       position run outside the testbench.

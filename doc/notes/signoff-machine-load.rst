@@ -1,0 +1,52 @@
+Sign-off: time limits met under load
+====================================
+
+What failed
+-----------
+
+A clean clone of the converter passed ``bash .ci/run`` in 47 minutes on an
+idle machine, and ended in SIGNOFF FAIL after 85 minutes when about 25
+CPU-minutes of other work shared the machine: top_dc and top_ramp at tt met
+their 60-minute limits, and bias_startup at tt its 30 minutes. The planted
+bias fault was then refused, because its row failed without the fault too.
+
+Cause
+-----
+
+``signoff run`` starts every bench at every corner at once. The
+whole-converter benches started one ngspice process a level or ramp segment,
+and each model bench three block decks, so about 60 simulations shared 8
+cores, and each ran about three times slower than on an idle core. A level
+that takes 542 s alone took 1839 s in the idle CI run and 3452 s in the
+loaded one. The sign-off cost about 6 CPU-hours at those speeds: 15 levels
+and 4 ramp segments of 26 us, the tuning decks of 21 model runs, and the
+planted DAC fault, which ran model_sndr again at three corners and five
+mismatch samples.
+
+Fix
+---
+
+- Every ngspice run of the command benches takes one of as many simulation
+  slots as the machine has cores (``top::start``, an flock on a file in
+  ``$TMPDIR/huivcoadc_slots``). The whole-converter runs ask for a slot
+  every second and the block decks every three seconds, so the long runs
+  start first. No run is slowed by more runs than there are cores, and the
+  benches wait in the queue instead.
+- A DC level records 16 samples after its 16 settling samples instead of
+  32, four periods of the steady 4-sample code pattern. A level is 18 us
+  instead of 26 us. No row loses a level, corner or sample.
+- The planted DAC fault is aimed at the row sndr_typical of the project's
+  own (model_sndr at tt without mismatch), one run instead of fifteen.
+- The release from zero current and the 1 ms ramp of the bias reference
+  moved from bias_startup into bias_release, which has no ring load, so
+  the planted bias fault reruns a deck of a few seconds.
+- The tuning table is taken with the VCO pair's control nodes driven
+  through the resistance of the front end instead of through the DAC level,
+  which leaves 120 static switch transistors out of every table deck.
+- ``signoff run`` of both configurations runs side by side in ``.ci/run``.
+- Every bench prints the analysis time of its simulations (``cpu_s``, and
+  ``cpu_s_*`` for each run of a command bench), and ``.ci/run`` ends with
+  the sum over every simulation of the run (``benches/lib/cpu_report.tcl``).
+
+Tolerance and time-step settings were left alone: reltol 5e-3 already moves
+a mean code by 0.28 LSB (design review item W3).

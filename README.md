@@ -74,7 +74,9 @@ Each run is `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the co
 
 ### Logic around the model
 
-The logic bench runs adc_logic inside the real-number model in Icarus, with the model's design parameters and seed 1 (`signoff sim signoff/huivcoadc.toml logic --corner tt_1p20V_27C`, 2.4 s). It made 183 checks over 3170 samples and all of them passed (failures 0, reset_unknowns 0).
+The logic bench runs adc_logic inside the real-number model in Icarus, with the model's design parameters and seed 1 (`signoff sim signoff/huivcoadc.toml logic --corner tt_1p20V_27C`). It made 183 checks over 3170 samples and all of them passed (failures 0, reset_unknowns 0). It also prints `first_valid_sample`, the first sample after reset release from which every code of every start stays within 16 LSB of its settled mean (16 with the committed model, sample 1 being the first falling clock edge after the release). The datasheet's start-up section gives it beside the same figure from the whole-converter traces.
+
+The self-checking testbench of adc_logic alone (`make test-logic`) gave 649 passed and 0 failed, with no listed miss. Its five start cases at full scale used to show the late ring's phase stepping by a cycle once, because that ring's counter lost the tap edges that released its reset synchroniser. The counter now counts every edge from the release (note "Start from reset at full-scale input").
 
 | Case | What is checked |
 |---|---|
@@ -93,12 +95,12 @@ adc_logic goes through the stock OpenROAD flow of the kit (`benches/flow.tcl`, w
 
 | Row | Figure | Limit |
 |---|---|---|
-| flow_setup | 8.634 ns, worst over both corners (slow, the 10 ns budget of the sel_n outputs) | at least 0 |
-| flow_hold | 0.114 ns (fast, a code register) | at least 0 |
+| flow_setup | 8.683 ns, worst over both corners (slow, the 10 ns budget of the sel_n outputs) | at least 0 |
+| flow_hold | 0.112 ns (fast, a code register) | at least 0 |
 | flow_violations | 0 routing DRC errors and 0 antenna nets | at most 0 |
-| logic_power | 35.6 uW at the typical library corner | reported |
+| logic_power | 39.3 uW at the typical library corner | reported |
 
-The run is `signoff sim signoff/huivcoadc.toml flow --corner tt_1p20V_27C`. It took 147 s of wall time (141 to 159 s over three runs) and 159 s of CPU time in the flow's steps, on two threads, most of it in detailed routing. The die is 195 um square, with 1296 cells besides fill.
+The run is `signoff sim signoff/huivcoadc.toml flow --corner tt_1p20V_27C` on the committed logic. The flow runs on two threads, most of its time in detailed routing, and prints its CPU time as `flow_cpu_s`. The die is 195 um square.
 
 The power is that of the routed netlist, simulated in Icarus at 2 MS/s with its activity read back into OpenROAD. The two stand-in rings run at the typical rest frequency of 4.29 MHz and are pulled apart by a 10 kHz tone, so the codes sweep over about half of full scale. The samplers decide 10 ns after the rising clock edge. The routed netlist and the RTL gave the same range of codes in this testbench (-8 to 104).
 
@@ -123,8 +125,8 @@ Each fault is a patch that `signoff run` applies to a copy of the project. Its f
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/dac_select_wiring.patch` | DAC element p6 wired to the select of p5 in the DAC level | the row sndr (the model's SNDR fell from 66.26 to 26.18 dB at tt in `signoff sim ... model_sndr --samples 0`) |
-| `tests/faults/bias_startup_kick_gate.patch` | the gate of the bias reference's start-up kick device on ngate | the row bias_release_current (no current after release from the zero-current state at tt) |
+| `tests/faults/dac_select_wiring.patch` | DAC element p6 wired to the select of p5 in the DAC level | the row sndr_typical of the project's own, model_sndr at tt without mismatch, one run instead of the fifteen of the row sndr |
+| `tests/faults/bias_startup_kick_gate.patch` | the gate of the bias reference's start-up kick device on ngate | the row bias_release_current of the bias_release testbench (no current after release from the zero-current state) |
 | `tests/faults/logic_fall_copy_edge.patch` | the falling-edge copy of a ring count taken on the rising edge | the row logic_bench (41 failed checks) |
 | `tests/faults/vco_pair_stage_via.patch` | a via left out in every ring stage of the VCO pair layout | LVS of `signoff/vco_pair.toml` |
 
