@@ -50,3 +50,17 @@ Fix
 
 Tolerance and time-step settings were left alone: reltol 5e-3 already moves
 a mean code by 0.28 LSB (design review item W3).
+
+Runs
+----
+
+``bash .ci/run`` in a fresh clone of bd018e5, with an empty HOME and
+nothing else on the machine, exited 0 after about 34 minutes with SIGNOFF
+PASS in both configurations. The two sign-offs side by side took 2005 s,
+and their 251 simulations 16141 s of analysis time (4.48 CPU-hours), against
+about 6 CPU-hours before. The longest simulation took 551 s. The reviewed
+plan allows 6 CPU-hours and aims at 4, so the aim is still missed, and the
+whole converter (9577 s of levels and ramp segments) is what is left. A
+clean clone of 9d78c9c, the same design with 16 settling samples, took
+2150 s and 17778 s, because its levels cost more for the same iterations
+(see ``cpu-per-level`` in ``signoff/pending``).

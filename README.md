@@ -22,9 +22,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The project
 
 ## Results
 
-The datasheet, `doc/datasheet/datasheet.md`, holds every row of the specification with its minimum, typical and maximum over the corners and samples, as the last `signoff run` of both configurations printed them, each marked as model, transistors or logic, with the main curves. `make datasheet` builds it from those runs. The tables below give the figures of single `signoff sim` runs while designing, each with the run that made it.
+The datasheet, `doc/datasheet/datasheet.md`, holds every row of the specification with its minimum, typical and maximum over the corners and samples, as the last `signoff run` of both configurations printed them, each marked as model, transistors or logic, with the main curves. `make datasheet` builds it from those runs. Each table below names the run behind its figures: the recorded CI run (section Sign-off cost) or single `signoff sim` runs while designing.
 
-The VCO pair is simulated from its drawn and extracted layout in every bench (capacitance only, `signoff extract`), and the other blocks from their schematics with estimated wire loads. Each figure names the testbench run that made it: `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the committed design. The rows gave the same figures in `signoff run signoff/huivcoadc.toml` of the CI run below. The budget benches (vco_pair, sampler, clk_buf, dac_mismatch, sampler_offset) hold no row, so `signoff run` skips them and their figures come from `signoff sim` alone.
+The VCO pair is simulated from its drawn and extracted layout in every bench (capacitance only, `signoff extract`), and the other blocks from their schematics with estimated wire loads. The table below comes from `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the circuit, which this change left as it was. The noise, startup and bias-current rows gave the same figures in `signoff run signoff/huivcoadc.toml` of the recorded CI run. The budget benches (vco_pair, sampler, clk_buf, dac_mismatch, sampler_offset) hold no row, so `signoff run` skips them and their figures come from `signoff sim` alone.
 
 | Row or budget | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -42,35 +42,40 @@ The schematic of the VCO pair (`signoff sim ... vco_pair --schematic`, same desi
 
 ### Whole converter
 
-The whole converter runs on transistors with the logic in co-simulation (`benches/top_dc.tcl`, `benches/top_ramp.tcl`). Each DC level and each ramp segment is one ngspice process from a 1 us supply ramp, with reset released at 2.1 us, 16 settling samples and the recorded ones, all with the one option set of the whole-converter script (`reltol=5e-3 klu xtrtol=7 chgtol=1e-16`).
+The whole converter runs on transistors with the logic in co-simulation (`benches/top_dc.tcl`, `benches/top_ramp.tcl`). Each DC level and each ramp segment is one ngspice process from a 1 us supply ramp, with reset released at 2.1 us, all with the one option set of the whole-converter script (`reltol=5e-3 klu xtrtol=7 chgtol=1e-16`). A DC level settles for 20 samples and records 16, four periods of the steady 4-sample code pattern. The ramp runs as four segments of 32 recorded samples after 16 settling samples.
 
 | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit |
 |---|---|---|---|---|
-| mean code at -0.4, -0.2, 0, +0.2, +0.4 V | -95.06, -48.03, 0, 47.53, 95.34 | -95.63, -48.13, 0.03, 47.78, 95.69 | -95.78, -47.50, 0, 47.75, 95.50 | |
-| ctrl_excursion_mv | 11.37 | 11.27 | 11.46 | at most 50 |
-| idd_ua | 108.35 | 70.86 | 151.51 | at most 150 at tt |
-| offset_lsb, gain_error_pct | 0, -0.83 | 0.03, -0.36 | 0, -0.37 | reported |
-| tap edges counted by the logic against the analog crossings | 105 of 105, 105 of 105 | 69 of 69, 69 of 69 | 142 of 142, 143 of 143 | |
-| settle_residue_lsb | 1.44 | 1.00 | 1.13 | |
-| main_ramp: inl_lsb of the 16-sample means (span 166.56 LSB) | 0.750 | | | at most 2 |
-| analysis time of each level or ramp segment, 19 runs side by side | 1489 to 1528 s | 1434 to 1472 s | 1541 to 1571 s | |
+| mean code at -0.4, -0.2, 0, +0.2, +0.4 V | -95.56, -48.44, 0, 47.25, 95.56 | -95.69, -47.88, 0, 47.81, 96.19 | -95.50, -47.31, 0, 47.69, 95.00 | |
+| code_error_lsb: transistor means at 0 and ±0.2 V against the model's | 0.750 | 0.375 | 1.250 | at most 2 |
+| ctrl_excursion_mv | 11.37 | 11.26 | 11.45 | at most 50 |
+| idd_ua | 108.35 | 70.86 | 151.48 | at most 150 at tt |
+| offset_lsb, gain_error_pct | 0, -0.456 | 0, -0.065 | 0, -0.781 | reported |
+| tap edges counted by the logic against the analog crossings, zero level | 79 of 79, 79 of 79 | 52 of 52, 52 of 52 | 107 of 107, 109 of 109 | |
+| first_valid_sample, worst level | 16 | 18 | 12 | |
+| settle_residue_lsb | 1.125 | 1.125 | 0.875 | |
+| main_ramp: inl_lsb of the 16-sample means (span 166.56 LSB) | 0.708 | | | at most 2 |
+| analysis time of each level or ramp segment | 399 to 533 s, ramp 520 to 534 s | 371 to 385 s | 516 to 551 s | |
 
-The runs are `signoff sim signoff/huivcoadc.toml top_dc --corner CORNER` and `signoff sim signoff/huivcoadc.toml top_ramp --corner tt_1p20V_27C`, 19 ngspice processes side by side on 8 cores. The analysis time of each run is printed as `cpu_s_*`. The 19 runs finished 26.5 minutes after they started. Before the corner-crossing repairs, with few other runs on the machine, a level took 460 to 480 s at tt and ss. On the repaired design the +0.4 V level at tt gave a mean code of 95.344 at reltol 5e-3, 95.031 at 2e-3 and 95.062 at 1e-3, with the same control excursion within 0.01 mV, so the loose tolerance moves a 32-sample mean by 0.28 LSB there (design review item W3, open in `signoff/pending`).
+The figures are those of the recorded CI run below (`signoff run signoff/huivcoadc.toml`, top_dc and top_ramp). A start at full scale reads reset codes for the first 9 samples after the release, then saturated codes of the opposite sign while the DAC leaves its reset code, and reaches its settled band by sample 18 at the slow corner (`first_valid_sample`). With 16 settling samples the first two recorded samples of the slow full-scale levels were still slewing (control excursion 32.74 mV at ss in the CI run of 9d78c9c), so the levels now settle for 20 samples. On the design before the crossing repairs the +0.4 V level at tt gave a mean code of 95.344 at reltol 5e-3, 95.031 at 2e-3 and 95.062 at 1e-3 over 32 samples, with the same control excursion within 0.01 mV, so the loose tolerance moves a mean by 0.28 LSB there (design review item W3, open in `signoff/pending`).
 
 ### Real-number model
 
-`model/huivcoadc_model.sv` is the loop written as its equations in SystemVerilog, with the very adc_logic of `rtl/` inside it. `doc/model.rst` describes its equations, its parameter file and its benches. Every bench that uses the model first simulates the block parameters at its own corner and mismatch sample (`benches/lib/model.tcl`): the input resistors, each DAC element through the level netlist of the DAC, the tuning table of both rings on the extracted VCO pair, the control-path and tap delays, the sampler decision and the input-referred noise of the noise testbench. The model adds that noise and a ring jitter estimate of 15 uVrms as seeded Gaussian sources.
+`model/huivcoadc_model.sv` is the loop written as its equations in SystemVerilog, with the very adc_logic of `rtl/` inside it. `doc/model.rst` describes its equations, its parameter file and its benches. Every bench that uses the model first simulates the block parameters at its own corner and mismatch sample (`benches/lib/model.tcl`): the input resistors, each DAC element through the level netlist of the DAC, the control-path and tap delays at a DAC step, the tuning table of both rings on the extracted VCO pair, the sampler decision, the input-referred noise of the noise testbench and the ring jitter from the .noise of the starving units. Each ring follows a local cubic law through its 18 table points, a quarter coarse step apart within two steps of rest, and each table level is counted over whole periods of the beat between the two rings, which pull each other by about 0.1% (note "Model SNDR: limited by the tuning table"). The model adds the noise and the jitter as seeded Gaussian sources.
 
-| Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit | Run |
-|---|---|---|---|---|---|
-| code_error_lsb: transistor mean codes at 0 and ±0.2 V against the model's | 0.500 | | 0.750 | at most 2 | top_dc with `TOP_DC_LEVELS="m200 p200"` |
-| error_pct: model VCO gain against the transistors' | 1.550 | 1.504 | 1.313 | at most 3 | model_kvco |
-| sndr_db, no mismatch | 66.26 | 61.97 | 67.49 | at least 60, stretch 70 | model_sndr `--samples 0` |
-| sndr_db, five mismatch samples | | 60.83 to 62.64 | | at least 60, stretch 70 | model_sndr |
-| loop_gain_b of the model, no mismatch | 1.0165 | 0.8854 | 1.0922 | | model_sndr `--samples 0` |
+| Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit |
+|---|---|---|---|---|
+| kvco_match: local gain error, converter configuration | 0.514 % | 0.523 % | 1.083 % | at most 3 |
+| kvco_match: local gain error, VCO pair alone | 0.791 % | 0.791 % | 0.463 % | at most 3 |
+| kvco_shape: model against transistors between table points, converter | 0.056 % | 0.076 % | 0.217 % | at most 0.4 |
+| kvco_shape, VCO pair alone | 0.157 % | 0.115 % | 0.065 % | at most 0.4 |
+| sndr_db, no mismatch (row sndr_typical at tt) | 68.90 | | | at least 60 |
+| sndr_db, five mismatch samples | 67.83 to 68.61 | 64.81 to 67.45 | 67.17 to 70.01 | at least 60, stretch 70 |
+| loop_gain_b of the model, five samples | 1.012 to 1.020 | 0.879 to 0.898 | 1.087 to 1.094 | |
+| jitter_uvrms, estimate from .noise, five samples | 14.2 to 15.6 | 12.7 to 14.2 | 15.6 to 16.9 | |
+| noise_uvrms of the noise testbench | 33.21 | 29.96 | 37.25 | at most 40 (row noise) |
 
-Each run is `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the committed design. The model's mean codes at -0.2, 0 and +0.2 V were -48.062, 0 and 48.031 at tt against -48.031, 0 and 47.531 on transistors, and -48.250, 0 and 48.000 at ff against -47.500, 0 and 47.750. The block simulations of one model run took 99 to 126 s of analysis time and the model's 2^15-sample record 21 to 34 s. The SNDR row holds at ss_1p08V_m40C with less than 1 dB to spare and the stretch row is missed at every corner, because of the shape of the tuning table (note "Model SNDR: limited by the tuning table").
-
+The figures are those of the recorded CI run below. The VCO pair's own configuration runs model_kvco on the pair alone, its control nodes driven through the resistance of the input resistors and the DAC (12.7 kOhm at tt) and its bias from a 2 uA source. The bound of kvco_shape, a row of the project's own, follows from the row sndr: a misfit of the law of 0.4% of a coarse step adds at most a quarter of the in-band error power at 60 dB (doc/model.rst, section Benches). The stretch row is missed at tt and ss after three recorded attempts, two of them on the circuit (note "Model SNDR: limited by the tuning table"), so it stays in `signoff/pending` with its best figure.
 
 ### Logic around the model
 
@@ -158,7 +163,13 @@ The project needs these tools on the machine, as found on the chip image it is d
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the flow of adc_logic (`make flow`, the flow testbench) |
 | IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim devices, their models and Magic device generators |
 
-`.ci/run` installs the Debian packages it needs (make, tcl, tcllib, imagemagick, fontconfig, fonts-dejavu-core) and stops if one of the tools above is missing. `bash .ci/run` in a fresh clone of commit 34ffd7c, with nothing else running on the 8-core machine, took 55 min 15 s of wall time. The rows of the converter took 2565 s of it, with the 15 DC levels, the 4 ramp segments, the 15 model SNDR runs and the flow side by side, its planted faults 606 s, and the sign-off of the drawn VCO pair about 2 minutes. That run failed on the planted DAC fault alone, because the model stopped on an element conductance of -1.7e-16 S in 6 of the 15 faulted runs; the model now enters such an element as zero conductance. The datasheet in `doc/datasheet` was built by that run.
+`.ci/run` installs the Debian packages it needs (make, tcl, tcllib, imagemagick, fontconfig, fonts-dejavu-core) and stops if one of the tools above is missing. It builds everything, runs `make test`, signs off both configurations side by side, prints the wall time of the sign-off and the sum of the analysis time of every simulation in it (`benches/lib/cpu_report.tcl`), and builds the datasheet from those runs.
+
+### Sign-off cost
+
+`signoff run` starts every bench at every corner and sample at once. Every ngspice run of the command benches therefore takes one of as many simulation slots as the machine has cores, a lock on a file in `$TMPDIR/huivcoadc_slots` that the kernel releases when the run ends in any way, and waits for one while all are taken. The whole-converter runs ask for a slot every second and the block decks every three seconds, so the long runs start first. The waiting counts against a bench's time limit, so each limit is at least twice the bench's wall time in the recorded run. Every bench prints the analysis time of its simulations (`cpu_s`, and `cpu_s_*` for each run of a command bench).
+
+`bash .ci/run` in a fresh clone of commit bd018e5, with an empty HOME and nothing else running on the 8-core machine, exited 0 after about 34 minutes (01:28:39 to 02:02). Both configurations ended in SIGNOFF PASS. The two sign-offs side by side took 2005 s of wall time, and their 251 simulations 16141 s of analysis time (4.48 CPU-hours): the 15 DC levels and their model extractions 7460 s, the 4 ramp segments 2117 s, model_sndr 3338 s of block simulations and 540 s of model records, model_kvco 789 s in the converter's configuration and 632 s in the VCO pair's, bias_startup 941 s, the planted faults 159 s and the rest under 200 s. The longest simulation took 551 s (the -0.4 V level at ff). That is below the 6 CPU-hours of the reviewed plan but above its aim of 4, and the CI above the 30 minutes that the specification aims at, so both stay in `signoff/pending` (ci-time). The longest wall times of a bench at one corner were 1503 s (model_kvco, mostly waiting for slots), 1420 s (model_kvco of the VCO pair), 1345 s (top_dc), 1083 s (top_ramp), 1045 s (model_sndr) and 349 s (bias_startup), each under half its limit. The datasheet in `doc/datasheet` was built by that run.
 
 ## Getting started
 
@@ -168,7 +179,7 @@ Run the whole converter on a full-scale ramp at the typical corner, the main job
 make ramp
 ```
 
-Run the tests (measurement code and the logic testbench):
+Run the tests (measurement code, the logic testbench and the model's tuning law):
 
 ```
 make test

@@ -25,36 +25,50 @@ Every figure below comes from the last `signoff run` of the two configurations, 
 | ss_1p08V_m40C | slow | 1.08 V | −40 °C | worst case |
 | ff_1p32V_105C | fast | 1.32 V | 105 °C | best case |
 
+## Start-up
+
+Hold rst_n low until the bias has settled (20 µs after the supply ramp at most, row startup), then release it between clock edges. The first codes after the release are reset codes, and after a release at full scale the first valid ones are saturated codes of the opposite sign while the DAC leaves its reset code. Take the code as valid from sample 18 after the release on, counting the first falling clock edge after the release as sample 1. From then on every code stays within 16 LSB of its settled mean in every run below, the logic bench around the model and the traces of every whole-converter level at every corner.
+
+| Run | First valid sample |
+|---|---|
+| logic bench, every reset-release case around the model | 16 |
+| whole converter on transistors, tt_1p20V_27C | 16 at -0.4 V, 12 at -0.2 V, 9 at 0.0 V, 11 at 0.2 V, 16 at 0.4 V |
+| whole converter on transistors, ss_1p08V_m40C | 18 at -0.4 V, 15 at -0.2 V, 8 at 0.0 V, 11 at 0.2 V, 17 at 0.4 V |
+| whole converter on transistors, ff_1p32V_105C | 12 at -0.4 V, 12 at -0.2 V, 7 at 0.0 V, 12 at 0.2 V, 8 at 0.4 V |
+
 ## Converter
 
 | Row | Figure | Min | Typical | Max | Limit | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| dc_codes | Mean code at DC 0 and at plus and minus half scale against the model, whole circuit on transistors with the logic in d_cosim | 0.25 | 0.5 | 0.75 | at most 2 | LSB | transistors against model | met on the schematic |
-| ctrl_excursion | Largest VCO control node excursion from its zero-input rest point at plus and minus full-scale DC input | 11.27 | 11.37 | 11.46 | at most 50 | mV | transistors, VCO pair extracted | met on the schematic |
-| main_ramp | Whole circuit on transistors follows a full-scale ramp of 128 samples, 16-sample means against their best straight line | 0.75 | 0.75 | 0.75 | at most 2 | LSB | transistors, VCO pair extracted | met on the schematic |
+| dc_codes | Mean code at DC 0 and at plus and minus half scale against the model, whole circuit on transistors with the logic in d_cosim | 0.375 | 0.75 | 1.25 | at most 2 | LSB | transistors against model | met on the schematic |
+| ctrl_excursion | Largest VCO control node excursion from its zero-input rest point at plus and minus full-scale DC input | 11.26 | 11.37 | 11.45 | at most 50 | mV | transistors, VCO pair extracted | met on the schematic |
+| main_ramp | Whole circuit on transistors follows a full-scale ramp of 128 samples, 16-sample means against their best straight line | 0.708 | 0.708 | 0.708 | at most 2 | LSB | transistors, VCO pair extracted | met on the schematic |
 | idd | Analog supply current at zero input, averaged over a transient record | 108.3 | 108.3 | 108.3 | at most 150 | uA | transistors, VCO pair extracted | met on the schematic |
-| offset | Untrimmed offset on transistors, reported without a limit | 0 | 0 | 0.031 | reported | LSB | transistors, VCO pair extracted | measured on the schematic (stretch) |
-| gain_error | Untrimmed gain error on transistors against the nominal code span of the design, reported without a limit | -0.83 | -0.83 | -0.358 | reported | % | transistors, VCO pair extracted | measured on the schematic (stretch) |
+| offset | Untrimmed offset on transistors, reported without a limit | 0 | 0 | 0 | reported | LSB | transistors, VCO pair extracted | measured on the schematic (stretch) |
+| gain_error | Untrimmed gain error on transistors against the nominal code span of the design, reported without a limit | -0.781 | -0.456 | -0.065 | reported | % | transistors, VCO pair extracted | measured on the schematic (stretch) |
 | noise | Input-referred noise from 1 Hz to 10 kHz, .noise estimate over the input resistors, the DAC and the VCO control devices at rest bias | 29.96 | 33.21 | 37.25 | at most 40 | uVrms | transistors (schematic), VCO pair extracted | met on the schematic |
-| startup | Time from the start of a 1 us supply ramp until the bias current stays within 1% of its final value | 1.145 | 1.626 | 1.626 | at most 20 | us | transistors (schematic), VCO pair extracted | met on the schematic |
-| kvco_match | Model VCO gain against the transistors at the same corner | 1.313 | 1.55 | 1.55 | at most 3 | % | model against transistors, VCO pair extracted | met on the schematic |
-| sndr | SNDR in 10 kHz for a -6 dBFS 1 kHz tone, model with the block parameters and DAC element errors of each mismatch sample | 60.83 | 65.33 | 68.27 | at least 60 | dB | model | met on the schematic |
-| sndr_stretch | Stretch SNDR, same record as sndr | 60.83 | 65.33 | 68.27 | stretch, at least 70 | dB | model | missed on the schematic (stretch) |
+| startup | Time from the start of a 1 us supply ramp until the bias current stays within 1% of its final value | 1.145 | 1.613 | 1.613 | at most 20 | us | transistors (schematic), VCO pair extracted | met on the schematic |
+| kvco_match | Model VCO gain against the transistors at the same corner | 0.514 | 0.514 | 1.083 | at most 3 | % | model against transistors, VCO pair extracted | met on the schematic |
+| sndr | SNDR in 10 kHz for a -6 dBFS 1 kHz tone, model with the block parameters and DAC element errors of each mismatch sample | 64.81 | 68.15 | 70.01 | at least 60 | dB | model | met on the schematic |
+| sndr_stretch | Stretch SNDR, same record as sndr | 64.81 | 68.15 | 70.01 | stretch, at least 70 | dB | model | missed on the schematic (stretch) |
 | logic_bench | Failed checks of the self-checking bench around the model | 0 | 0 | 0 | at most 0 |  | logic in Icarus | met |
 | logic_reset | Output bits unknown after reset | 0 | 0 | 0 | at most 0 |  | logic in Icarus | met |
-| flow_setup | Worst setup slack of the routed logic over the slow and fast corners | 8.634 | 8.634 | 8.634 | at least 0 | ns | routed logic | met |
-| flow_hold | Worst hold slack of the routed logic over the slow and fast corners | 0.114 | 0.114 | 0.114 | at least 0 | ns | routed logic | met |
+| flow_setup | Worst setup slack of the routed logic over the slow and fast corners | 8.683 | 8.683 | 8.683 | at least 0 | ns | routed logic | met |
+| flow_hold | Worst hold slack of the routed logic over the slow and fast corners | 0.112 | 0.112 | 0.112 | at least 0 | ns | routed logic | met |
 | flow_violations | Routing and antenna violations left by the flow | 0 | 0 | 0 | at most 0 |  | routed logic | met |
-| logic_power | Logic power of the routed netlist at 2 MS/s, reported without a limit | 35.6 | 35.6 | 35.6 | reported | uW | routed logic | measured (stretch) |
+| logic_power | Logic power of the routed netlist at 2 MS/s, reported without a limit | 39.3 | 39.3 | 39.3 | reported | uW | routed logic | measured (stretch) |
 | bias_ramp_current | Bias output current 20 us to 30 us after a 1 us supply ramp, VCO pair as load | 1.423 | 2.037 | 2.67 | at least 1.2, at most 3.3 | uA | transistors (schematic), VCO pair extracted | met on the schematic |
 | bias_slow_ramp_current | Bias output current 30 us to 50 us after the end of a 1 ms supply ramp, VCO pair bias diode as load | 1.423 | 2.037 | 2.671 | at least 1.2, at most 3.3 | uA | transistors (schematic), VCO pair extracted | met on the schematic |
 | bias_release_current | Bias output current 20 us to 30 us after release from the zero-current state with the supply up, VCO pair bias diode as load | 1.423 | 2.037 | 2.671 | at least 1.2, at most 3.3 | uA | transistors (schematic), VCO pair extracted | met on the schematic |
+| sndr_typical | SNDR in 10 kHz for a -6 dBFS 1 kHz tone, model with the block parameters of the typical corner and no mismatch | 68.9 | 68.9 | 68.9 | at least 60 | dB | model | met on the schematic |
+| kvco_shape | Largest difference of the model's fp - fn from transistor points between table points within one coarse step of rest, as a share of one coarse step's change of fp - fn | 0.0556 | 0.0556 | 0.2166 | at most 0.4 | % | model against transistors, VCO pair extracted | met on the schematic |
 
 ## VCO pair, drawn and extracted
 
 | Row | Figure | Min | Typical | Max | Limit | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| kvco_match | The model's VCO gain against the drawn VCO pair, extracted with its capacitance, at each corner | 1.313 | 1.55 | 1.55 | at most 3 | % | model against the extracted VCO pair, the other blocks from schematics | met on the schematic |
+| kvco_match | The model's VCO gain against the drawn VCO pair, extracted with its capacitance, at each corner | 0.463 | 0.791 | 0.791 | at most 3 | % | model against the extracted VCO pair alone | met |
+| kvco_shape | Largest difference of the model's fp - fn from transistor points of the drawn pair between table points within one coarse step of rest, as a share of one coarse step's change of fp - fn | 0.0646 | 0.1568 | 0.1568 | at most 0.4 | % | model against the extracted VCO pair alone | met |
 
 ## Curves
 
