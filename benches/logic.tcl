@@ -49,6 +49,7 @@ if {[catch {exec iverilog -g2012 -s logic_tb -o $image {*}$rtl {*}$model $bench 
 puts "logic: running with [file tail $params] and seed $seed"
 set log [open [file join $work logic_tb.log] w]
 cd $work
+set began [clock milliseconds]
 set pipe [open [list | vvp -n $image +model_params=$params +model_seed=$seed 2>@1] r]
 set figures [dict create]
 set fail_lines 0
@@ -76,6 +77,7 @@ while {[gets $pipe line] >= 0} {
 }
 close $log
 cd $root
+set seconds [expr {([clock milliseconds] - $began) / 1000.0}]
 if {[catch {close $pipe} message]} {
     puts $message
     fail "simulation exited with an error"
@@ -103,3 +105,4 @@ if {[dict get $figures failures] != $fail_lines} {
 foreach name {samples checks failures reset_unknowns first_valid_sample} {
     puts "$name = [dict get $figures $name]"
 }
+puts "cpu_s = [format %.1f $seconds]"
