@@ -227,7 +227,7 @@ Where a document is cited, it is by title and section. The coarse-fine split and
 | `model/` | the real-number model of the loop, its testbenches and the design-target parameters |
 | `flow/` | the OpenROAD flow's configuration and constraints of adc_logic, and the testbench of its power run |
 | `benches/` | ngspice testbenches, the whole-converter scripts and their measures, and the configurations of the crossings and of the schematic-only testbenches |
-| `tests/` | tests of the measures, the logic testbench and the planted layout and logic faults |
+| `tests/` | tests of the measures, the logic testbench, the tests of the model's tuning law with their input files (`tests/cases/`), and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `doc/` | the datasheet and its generator, the model's description, the design review table, the crossings and mismatch results, the layout picture and notes on design failures |
 
