@@ -63,4 +63,6 @@ plan allows 6 CPU-hours and aims at 4, so the aim is still missed, and the
 whole converter (9577 s of levels and ramp segments) is what is left. A
 clean clone of 9d78c9c, the same design with 16 settling samples, took
 2150 s and 17778 s, because its levels cost more for the same iterations
-(see ``cpu-per-level`` in ``signoff/pending``).
+(see ``cpu-per-level`` in ``signoff/pending``). A second clean clone, of
+135b7fb, exited 0 after 32 minutes with the same figures in every row,
+1909 s for the sign-offs and 15331 s of analysis time (4.26 CPU-hours).

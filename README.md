@@ -169,7 +169,7 @@ The project needs these tools on the machine, as found on the chip image it is d
 
 `signoff run` starts every bench at every corner and sample at once. Every ngspice run of the command benches therefore takes one of as many simulation slots as the machine has cores, a lock on a file in `$TMPDIR/huivcoadc_slots` that the kernel releases when the run ends in any way, and waits for one while all are taken. The whole-converter runs ask for a slot every second and the block decks every three seconds, so the long runs start first. The waiting counts against a bench's time limit, so each limit is at least twice the bench's wall time in the recorded run. Every bench prints the analysis time of its simulations (`cpu_s`, and `cpu_s_*` for each run of a command bench).
 
-`bash .ci/run` in a fresh clone of commit bd018e5, with an empty HOME and nothing else running on the 8-core machine, exited 0 after about 34 minutes (01:28:39 to 02:02). Both configurations ended in SIGNOFF PASS. The two sign-offs side by side took 2005 s of wall time, and their 251 simulations 16141 s of analysis time (4.48 CPU-hours): the 15 DC levels and their model extractions 7460 s, the 4 ramp segments 2117 s, model_sndr 3338 s of block simulations and 540 s of model records, model_kvco 789 s in the converter's configuration and 632 s in the VCO pair's, bias_startup 941 s, the planted faults 159 s and the rest under 200 s. The longest simulation took 551 s (the -0.4 V level at ff). That is below the 6 CPU-hours of the reviewed plan but above its aim of 4, and the CI above the 30 minutes that the specification aims at, so both stay in `signoff/pending` (ci-time). The longest wall times of a bench at one corner were 1503 s (model_kvco, mostly waiting for slots), 1420 s (model_kvco of the VCO pair), 1345 s (top_dc), 1083 s (top_ramp), 1045 s (model_sndr) and 349 s (bias_startup), each under half its limit. The datasheet in `doc/datasheet` was built by that run.
+`bash .ci/run` in a fresh clone of commit 135b7fb, with an empty HOME and nothing else running on the 8-core machine, exited 0 after 32 minutes (02:09:19 to 02:41:25). Both configurations ended in SIGNOFF PASS. The two sign-offs side by side took 1909 s of wall time, and their 251 simulations 15331 s of analysis time (4.26 CPU-hours): the 15 DC levels and their model extractions 6921 s, the 4 ramp segments 2006 s, model_sndr 3289 s of block simulations and 534 s of model records, model_kvco 721 s in the converter's configuration and 608 s in the VCO pair's, bias_startup 912 s, the planted faults 173 s and the rest under 200 s. The longest simulation took 509 s (a ramp segment). That is below the 6 CPU-hours of the reviewed plan but above its aim of 4, and the CI above the 30 minutes that the specification aims at, so both stay in `signoff/pending` (ci-time). The longest wall times of a bench at one corner were 1407 s (top_dc), 1388 s (top_ramp), 1159 s (model_kvco, mostly waiting for slots), 1117 s (model_kvco of the VCO pair), 902 s (model_sndr) and 339 s (bias_startup), each under half its limit. Every row figure of that run equals the one of the run of bd018e5 before it, which built the datasheet in `doc/datasheet`; the figures in the tables above come from these runs.
 
 ## Getting started
 
