@@ -9,7 +9,7 @@ layout: $(LAYOUT_BUILD)/vco_pair.gds
 
 # Run Magic in the build folder with a home of its own, so that an empty
 # HOME does not stop it. A script error leaves no GDS behind.
-$(LAYOUT_BUILD)/vco_pair.gds: layout/vco_pair.tcl mk/layout.mk
+$(LAYOUT_BUILD)/vco_pair.gds: layout/vco_pair.tcl layout/shapes.tcl mk/layout.mk
 	@mkdir -p $(LAYOUT_BUILD)/home
 	rm -f $@
 	cd $(LAYOUT_BUILD) && HOME=$(CURDIR)/$(LAYOUT_BUILD)/home \
