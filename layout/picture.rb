@@ -1,6 +1,6 @@
-# vco_pair layout picture
+# Layout picture
 
-puts "vco_pair_png: reading #{$gds}"
+puts "picture: reading #{$gds}"
 view = RBA::LayoutView.new
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -10,4 +10,4 @@ view.load_layer_props($lyp)
 view.max_hier
 view.zoom_fit
 view.save_image($png, 1000, 680)
-puts "vco_pair_png: wrote #{$png}"
+puts "picture: wrote #{$png}"
