@@ -377,6 +377,9 @@ bias reference, which are not drawn yet.
      - As M1, with tolerance and time-step settings left alone, and every
        bench's limit at least twice its wall time in the recorded run.
      - The recorded CI run (README), the ``cpu_s`` figure of every bench.
+       The CI run of 135b7fb took 4.26 CPU-hours, within the 6 of the
+       reviewed budget and over its aim of 4. The samplers are about 61% of
+       a whole-converter run (note "Sign-off: time limits met under load").
    * - M2
      - The model interpolated its 8-point tuning table linearly, so its gain
        jumped at every table point. Resampling the same points through a

@@ -32,9 +32,9 @@ Fix
   every second and the block decks every three seconds, so the long runs
   start first. No run is slowed by more runs than there are cores, and the
   benches wait in the queue instead.
-- A DC level records 16 samples after its 16 settling samples instead of
-  32, four periods of the steady 4-sample code pattern. A level is 18 us
-  instead of 26 us. No row loses a level, corner or sample.
+- A DC level records 16 samples after its 20 settling samples instead of
+  32 after 16, four periods of the steady 4-sample code pattern. A level is
+  20 us instead of 26 us. No row loses a level, corner or sample.
 - The planted DAC fault is aimed at the row sndr_typical of the project's
   own (model_sndr at tt without mismatch), one run instead of fifteen.
 - The release from zero current and the 1 ms ramp of the bias reference
@@ -66,3 +66,26 @@ clean clone of 9d78c9c, the same design with 16 settling samples, took
 (see ``cpu-per-level`` in ``signoff/pending``). A second clean clone, of
 135b7fb, exited 0 after 32 minutes with the same figures in every row,
 1909 s for the sign-offs and 15331 s of analysis time (4.26 CPU-hours).
+
+Where the time goes
+-------------------
+
+The first 4 us of the zero level at tt, cut from the deck of the CI run of
+135b7fb and run alone, took 71.8 s of analysis time over 11885 iterations.
+Under ``perf record``, 57% of the samples fell in the PSP model's
+evaluation, 15% in the ``pow``, ``log`` and ``exp`` calls it makes and 7% in
+its Jacobian and right-hand side loads. The rppd model took about 1%, and
+the sparse matrix factor and solve about 5%. The same 4 us with the 22
+samplers replaced by capacitors took 27.8 s over 11173 iterations, so the
+samplers are about 61% of a whole-converter run. The same deck with
+denormal numbers flushed to zero took 67.2 s over the same iterations, so
+slow floating-point paths do not explain ``cpu-per-level``.
+
+The cost of a run is therefore the number of PSP transistors times the
+iterations. A sampler has 27 transistors. It must decide at both crossing
+common modes of the rings (0.2 and 0.73 of vdd), so it needs both input
+pairs, their precharge and bypass devices, and a latch that holds the
+decision through the next precharge. A smaller output latch would save two
+to four transistors a sampler, under 10% of a level. The aim of 4
+CPU-hours needs a cheaper sampler architecture, which the plan does not
+have, so ``ci-time`` stays open with the figures of the last CI run.

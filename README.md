@@ -191,7 +191,7 @@ Both commands build what they need from source first: the netlists of the leaf c
 |---|---|
 | `make dc` | the five DC levels of one corner side by side (`CORNER=ss_1p08V_m40C` picks another) |
 | `make blocks` | the block testbenches at one corner |
-| `make layout` | the VCO pair layout, into `build/layout/vco_pair.gds` |
+| `make layout` | every cell layout in `layout/`, into `build/layout/CELL.gds` |
 | `make crossings` | every block testbench at the corner crossings |
 | `make offset-mismatch` | the zero level at five mismatch samples |
 | `make noise-contributors` | the front-end noise by device, on the schematic of the VCO pair |
