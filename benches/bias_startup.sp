@@ -1,8 +1,10 @@
 bias_ref start-up from a supply ramp
 
 * ramped reference with its vco_pair load
-* The control nodes sit at the input common mode through the input
-* resistors, about 50 mV above their rest with the DAC, and the rings run.
+* The control nodes sit at the input common mode through two rppd of the
+* input resistors' size, about 50 mV above their rest with the DAC, and the
+* rings run. The resistors are written here rather than taken from rin_pair,
+* so that every cell of the deck can be simulated from its layout.
 vramp supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd_ramp 10
 vidd vdd_ramp vdd_ref 0
@@ -14,7 +16,8 @@ xvco vdd_ref 0 load ctrl_p ctrl_n
 + tap_p tap_n vco_pair
 vcm common 0 pwl(0 0 1u {vcm})
 rcm common input 100
-xrin input input ctrl_p ctrl_n 0 rin_pair
+xrin_p input ctrl_p 0 rppd w=0.5u l=38.5u m=1 b=0
+xrin_n input ctrl_n 0 rppd w=0.5u l=38.5u m=1 b=0
 
 .control
 set num_threads=1

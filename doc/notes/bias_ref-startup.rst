@@ -32,8 +32,10 @@ typical and slow corners.
 Verification
 ------------
 
-The testbench ``bias_startup`` runs three copies of the reference at every
-corner and averages each output current once it has settled.
+Two testbenches run the reference at every corner and average its output
+current once it has settled: ``bias_startup`` the 1 us ramp with the rings
+running, and ``bias_release`` the release and the 1 ms ramp, each on a copy
+of the reference.
 
 .. list-table::
    :header-rows: 1
