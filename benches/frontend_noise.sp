@@ -1,0 +1,85 @@
+drawn front-end noise from the input to the starving lines
+
+* supplies
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 10
+
+* Feed the pair's bias from an ideal 2 uA source, because the bias reference
+* has no layout in this configuration. Its own noise is left out.
+ibias vdd ibias dc 2u
+
+* differential input around vcm, through 100 Ohm per side
+vdiff difference 0 dc 0 ac 1
+vcommon common 0 {vcm}
+eplus source_p common difference 0 0.5
+eminus source_n common difference 0 -0.5
+xsource_p source_p inp 0 rppd w=2u l=0.77u
+xsource_n source_n inn 0 rppd w=2u l=0.77u
+
+* front end at c = 0: 7 elements high on the P side, 8 on the N side
+vsel_high sel_high 0 {vdd}
+vsel_low sel_low 0 0
+xfe vref 0 inp inn ctrl_p ctrl_n
++ sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_low
++ sel_high sel_high sel_high sel_high sel_high sel_high sel_high
++ sel_low sel_low sel_low sel_low sel_low sel_low sel_low
++ sel_high sel_high sel_high sel_high sel_high sel_high sel_high sel_high
++ frontend
+
+xvco vdd 0 ibias ctrl_p ctrl_n
++ np10 np9 np8 np7 np6 np5 np4 np3 np2 np1 np0
++ nn10 nn9 nn8 nn7 nn6 nn5 nn4 nn3 nn2 nn1 nn0
++ tap_p tap_n vco_pair
+
+* Hold every ring node at mid-supply, so that the operating point never rests
+* on the rings' metastable solution. The starving gates draw no DC current,
+* so the lines and their noise below 10 kHz do not depend on the ring state.
+vhold_p0 np0 0 {vdd/2}
+vhold_p1 np1 0 {vdd/2}
+vhold_p2 np2 0 {vdd/2}
+vhold_p3 np3 0 {vdd/2}
+vhold_p4 np4 0 {vdd/2}
+vhold_p5 np5 0 {vdd/2}
+vhold_p6 np6 0 {vdd/2}
+vhold_p7 np7 0 {vdd/2}
+vhold_p8 np8 0 {vdd/2}
+vhold_p9 np9 0 {vdd/2}
+vhold_p10 np10 0 {vdd/2}
+vhold_n0 nn0 0 {vdd/2}
+vhold_n1 nn1 0 {vdd/2}
+vhold_n2 nn2 0 {vdd/2}
+vhold_n3 nn3 0 {vdd/2}
+vhold_n4 nn4 0 {vdd/2}
+vhold_n5 nn5 0 {vdd/2}
+vhold_n6 nn6 0 {vdd/2}
+vhold_n7 nn7 0 {vdd/2}
+vhold_n8 nn8 0 {vdd/2}
+vhold_n9 nn9 0 {vdd/2}
+vhold_n10 nn10 0 {vdd/2}
+
+* Sum the two lines of each ring with equal weight, as in the converter's
+* noise testbench: they carry everything that sets the ring current.
+bline_p line_p 0 v = v(xvco.vbn_p) - v(xvco.vbp_p)
+bline_n line_n 0 v = v(xvco.vbn_n) - v(xvco.vbp_n)
+
+.options klu=0
+
+.control
+set num_threads=1
+op
+print v(ctrl_p) v(ctrl_n) v(xvco.vbp_p) v(xvco.vbn_p) v(xvco.vbp_n) v(xvco.vbn_n)
+
+noise v(line_p, line_n) vdiff dec 20 1 10k 1
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
+
+setplot noise2
+let vn = inoise_total / 1u
+let gain = onoise_total / inoise_total
+echo "vn_uvrms = $&vn"
+echo "line_gain_v_per_v = $&gain"
+rusage all
+.endc
+
+.end
