@@ -3,8 +3,9 @@ bias_ref start-up from a supply ramp
 * ramped reference with its vco_pair load
 * The control nodes sit at the input common mode through two rppd of the
 * input resistors' size, about 50 mV above their rest with the DAC, and the
-* rings run. The resistors are written here rather than taken from rin_pair,
-* so that every cell of the deck can be simulated from its layout.
+* rings run. The resistors are written here rather than taken from the
+* front end, so that the bias reference's own configuration needs no other
+* drawn cell than the VCO pair.
 vramp supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd_ramp 10
 vidd vdd_ramp vdd_ref 0

@@ -9,5 +9,5 @@ $(SIGNOFF_BUILD)/%/report.json:
 	$(MAKE) --no-print-directory all
 	signoff run signoff/$*.toml
 
-datasheet: $(SIGNOFF_BUILD)/huivcoadc/report.json $(SIGNOFF_BUILD)/vco_pair/report.json
+datasheet: $(foreach config,huivcoadc vco_pair frontend bias_ref,$(SIGNOFF_BUILD)/$(config)/report.json)
 	tclsh doc/datasheet/generate.tcl $(SIGNOFF_BUILD) doc/datasheet

@@ -22,7 +22,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. The project
 
 ## Results
 
-The datasheet, `doc/datasheet/datasheet.md`, holds every row of the specification with its minimum, typical and maximum over the corners and samples, as the last `signoff run` of both configurations printed them, each marked as model, transistors or logic, with the main curves. `make datasheet` builds it from those runs. Each table below names the run behind its figures: the recorded CI run (section Sign-off cost) or single `signoff sim` runs while designing.
+The datasheet, `doc/datasheet/datasheet.md`, holds every row of the specification with its minimum, typical and maximum over the corners and samples, as the last `signoff run` of the four configurations printed them, each marked as model, transistors or logic, with the main curves. `make datasheet` builds it from those runs. Each table below names the run behind its figures: the recorded CI run (section Sign-off cost) or single `signoff sim` runs while designing.
 
 The VCO pair is simulated from its drawn and extracted layout in every bench (capacitance only, `signoff extract`), and the other blocks from their schematics with estimated wire loads. The table below comes from `signoff sim signoff/huivcoadc.toml BENCH --corner CORNER` on the circuit, which this change left as it was. The noise, startup and bias-current rows gave the same figures in `signoff run signoff/huivcoadc.toml` of the recorded CI run. The budget benches (vco_pair, sampler, clk_buf, dac_mismatch, sampler_offset) hold no row, so `signoff run` skips them and their figures come from `signoff sim` alone.
 
@@ -130,10 +130,11 @@ Each fault is a patch that `signoff run` applies to a copy of the project. Its f
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/dac_select_wiring.patch` | DAC element p6 wired to the select of p5 in the DAC level | the row sndr_typical of the project's own, model_sndr at tt without mismatch, one run instead of the fifteen of the row sndr |
-| `tests/faults/bias_startup_kick_gate.patch` | the gate of the bias reference's start-up kick device on ngate | the row bias_release_current of the bias_release testbench (no current after release from the zero-current state) |
+| `tests/faults/dac_select_wiring.patch` | DAC element p6 wired to the select of p5, alike in the front end's schematic and layout script | the row sndr_typical of the project's own, model_sndr at tt without mismatch, one run instead of the fifteen of the row sndr |
+| `tests/faults/bias_startup_kick_gate.patch` | the gate of the bias reference's start-up kick device on ngate, alike in its schematic and layout script | the row bias_release_current of the bias_release testbench (no current after release from the zero-current state) |
 | `tests/faults/logic_fall_copy_edge.patch` | the falling-edge copy of a ring count taken on the rising edge | the row logic_bench (41 failed checks) |
 | `tests/faults/vco_pair_stage_via.patch` | a via left out in every ring stage of the VCO pair layout | LVS of `signoff/vco_pair.toml` |
+| `tests/faults/frontend_unit_length.patch` | DAC element p5 drawn from units 0.7% long in the front-end layout, which LVS passes | the row element_error of `signoff/frontend.toml` |
 
 ### Mismatch
 
@@ -141,7 +142,15 @@ With five mismatch samples, the 30 DAC elements spread by 0.094% (pooled sigma, 
 
 ### Layout
 
-The VCO pair is drawn by `layout/vco_pair.tcl` and measures 134.9 um by 96.2 um (12977 um2, `vco_pair.area_um2` of `signoff run signoff/vco_pair.toml`). That configuration shows zero DRC errors and an LVS match, and its planted fault, a via left out in every ring stage, is caught by LVS. The picture is `doc/vco_pair_layout.png`, and the note "vco_pair layout" describes the floorplan and the matching.
+Three analog blocks are drawn, each by one Magic script in `layout/` that places the kit's devices, and each is judged by a configuration of its own with zero DRC errors and an LVS match. The areas are the `CELL.area_um2` figures of those sign-offs.
+
+| Block | Script | Size | Area | Matching | Picture |
+|---|---|---|---|---|---|
+| vco_pair | `layout/vco_pair.tcl` | 134.9 um by 96.2 um | 12977 um2 | rings side by side, mirrored about the shared ground rail (note "vco_pair layout") | `doc/vco_pair_layout.png` |
+| frontend | `layout/frontend.tcl` | 129.6 um by 436.0 um | 56508 um2 | 276 equal rppd units of 0.5 um by 116.06 um in three rows with dummies, each element a cluster of three units in every row, P and N elements mirrored about the middle so that every centroid lies within a sixth of a strip of the centre, switches in a row above, guard ring | `doc/frontend_layout.png` |
+| bias_ref | `layout/bias_ref.tcl` | 44.0 um by 45.3 um | 1993 um2 | M1 in the centre of the eight units of M2 with dummies, the PMOS mirror units side by side with dummies, R1 as four series strips between dummies (note "bias_ref layout") | `doc/bias_ref_layout.png` |
+
+The planted fault of the VCO pair, a via left out in every ring stage, is caught by LVS. The front end's, one element drawn from units 0.7% long, passes LVS and is caught by its row element_error.
 
 ### Corner crossings
 
@@ -157,13 +166,13 @@ The project needs these tools on the machine, as found on the chip image it is d
 | ngspice 45 with XSPICE and d_cosim | every simulation, and the logic in co-simulation |
 | Icarus Verilog 13 | the logic testbench and the co-simulated logic image |
 | xschem | netlists of the leaf cells |
-| Magic, Netgen and KLayout | the VCO pair layout, and the DRC, LVS and extraction that `signoff` runs |
+| Magic, Netgen and KLayout | the layouts, and the DRC, LVS and extraction that `signoff` runs |
 | Tcl 8.6 with tcllib | benches, measures, tests and the datasheet generator |
 | ImageMagick with fontconfig and the DejaVu fonts | the datasheet's plots |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the flow of adc_logic (`make flow`, the flow testbench) |
 | IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim devices, their models and Magic device generators |
 
-`.ci/run` installs the Debian packages it needs (make, tcl, tcllib, imagemagick, fontconfig, fonts-dejavu-core) and stops if one of the tools above is missing. It builds everything, runs `make test`, signs off both configurations side by side, prints the wall time of the sign-off and the sum of the analysis time of every simulation in it (`benches/lib/cpu_report.tcl`), and builds the datasheet from those runs.
+`.ci/run` installs the Debian packages it needs (make, tcl, tcllib, imagemagick, fontconfig, fonts-dejavu-core) and stops if one of the tools above is missing. It builds everything, runs `make test`, signs off every configuration side by side, prints the wall time of the sign-off and the sum of the analysis time of every simulation in it (`benches/lib/cpu_report.tcl`), and builds the datasheet from those runs.
 
 ### Sign-off cost
 
@@ -185,7 +194,7 @@ Run the tests (measurement code, the logic testbench and the model's tuning law)
 make test
 ```
 
-Both commands build what they need from source first: the netlists of the leaf cells from their xschem schematics, the VCO pair layout and the co-simulated logic image. The ramp runs as four segments side by side and prints `inl_lsb` and the sixteen-sample means. Other targets:
+Both commands build what they need from source first: the netlists of the leaf cells from their xschem schematics, the layouts and the co-simulated logic image. The ramp runs as four segments side by side and prints `inl_lsb` and the sixteen-sample means. Other targets:
 
 | Target | What it runs |
 |---|---|
@@ -195,21 +204,19 @@ Both commands build what they need from source first: the netlists of the leaf c
 | `make crossings` | every block testbench at the corner crossings |
 | `make offset-mismatch` | the zero level at five mismatch samples |
 | `make noise-contributors` | the front-end noise by device, on the schematic of the VCO pair |
-| `make datasheet` | `doc/datasheet/datasheet.md` and its plots from the last `signoff run` of both configurations in `build/signoff`, running them first where the build has none |
+| `make datasheet` | `doc/datasheet/datasheet.md` and its plots from the last `signoff run` of the four configurations in `build/signoff`, running them first where the build has none |
 | `make flow` | adc_logic through the OpenROAD flow into `build/flow` (`FLOW_CORES=2` threads), and its power at the typical corner |
 
 ## Design
 
 | Block | Kind | Ports | Function |
 |---|---|---|---|
-| rin_pair | xschem | inp inn ctrl_p ctrl_n vss | two matched rppd input resistors of 19.7 kOhm |
-| dac_cell | xschem | vref vss sel out | two inverters on vref and ground driving one rppd element of 27 Rin, at vref while sel is high |
-| dac | SPICE | vref vss sel_p[14:0] sel_n[14:0] ctrl_p ctrl_n | 15 dac_cell a side, each its own instance |
-| bias_ref | xschem | vdd vss ibias | weak-inversion self-biased reference with start-up, 2 uA out |
+| frontend | xschem, drawn in Magic | vref vss inp inn ctrl_p ctrl_n sel_p[14:0] sel_n[14:0] | input resistors of three parallel rppd units (19.7 kOhm) and 15 DAC elements a side of nine series units (531.7 kOhm, 27 Rin), each driven to vref or ground by two inverters on vref, at vref while its select is high |
+| bias_ref | xschem, drawn in Magic | vdd vss ibias | weak-inversion self-biased reference with start-up, 2 uA out |
 | vco_pair | xschem, drawn in Magic | vdd vss ibias ctrl_p ctrl_n ph_p[10:0] ph_n[10:0] tap_p tap_n | degenerated NMOS transconductor, starving-line mirrors, two 11-stage current-starved rings with 100 fF on every node, tap buffers |
 | sampler | xschem | vdd vss clk inp inn q | sense-amplifier flip-flop on two adjacent ring nodes |
 | clk_buf | xschem | vdd vss clk_in clk | clock buffer to 22 samplers and the logic |
-| adc_core | SPICE | vdd vss vref inp inn clk_in sel_p[14:0] sel_n[14:0] ph_q_p[10:0] ph_q_n[10:0] tap_p tap_n clk | every analog block, with estimated wire loads |
+| adc_core | SPICE | vdd vss vref inp inn clk_in sel_p[14:0] sel_n[14:0] ph_q_p[10:0] ph_q_n[10:0] tap_p tap_n clk | every analog block, with estimated loads on the wires between them |
 | adc_logic | SystemVerilog | clk rst_n tap_p tap_n ph_p[10:0] ph_n[10:0] sel_p[14:0] sel_n[14:0] code[8:0] ovr | Gray tap counters, phase decoder, difference code, DAC drive, recombination |
 
 The ring phase is 22 times the count of a 5-bit Gray counter on the buffered tap plus the state decoded from the 11 samplers, modulo 704. The difference of the two ring phases is taken in ±352, saturated to 8 bits and split into the coarse code c (4 MSBs) and the remainder l. The P side of the DAC has 7 − c elements at vref and the N side 8 + c, and the output is y = v − l[n−1] + 8. While v is saturated the excess phase is discarded, so the loop relocks within a few samples after an over-range input. The sampling domain leaves reset once both ring counters run, or four clock cycles after reset at the latest, because a full-scale input can stop one ring while the DAC still holds its reset code. Full scale (±0.4 V) maps to y = ±96.
@@ -222,14 +229,14 @@ Where a document is cited, it is by title and section. The coarse-fine split and
 |---|---|
 | `xschem/` | leaf cell schematics, the sources of every leaf cell |
 | `spice/` | the SPICE levels above the leaf cells (dac, adc_core) |
-| `layout/` | the Magic script of the VCO pair and the script of its picture |
+| `layout/` | the Magic scripts of the drawn blocks, their shared paint helpers and the script of the pictures |
 | `rtl/` | adc_logic in SystemVerilog |
 | `model/` | the real-number model of the loop, its testbenches and the design-target parameters |
 | `flow/` | the OpenROAD flow's configuration and constraints of adc_logic, and the testbench of its power run |
 | `benches/` | ngspice testbenches, the whole-converter scripts and their measures, and the configurations of the crossings and of the schematic-only testbenches |
 | `tests/` | tests of the measures, the logic testbench, the tests of the model's tuning law with their input files (`tests/cases/`), and the planted faults |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `doc/` | the datasheet and its generator, the model's description, the design review table, the crossings and mismatch results, the layout picture and notes on design failures |
+| `doc/` | the datasheet and its generator, the model's description, the design review table, the crossings and mismatch results, the layout pictures and notes on design failures |
 
 ## Open items
 
