@@ -41,13 +41,14 @@ namespace eval model {
     variable beat_slowest 0.2e6
     variable table_decks 3
 
-    # Integration settings of the block transients
+    # Integration settings of the block simulations
     # reltol 1e-3 keeps the tuning decks inside the CPU budget of the model
     # benches; kvco_match compares decks run with the same settings. KLU
-    # takes the thousands of coupling capacitors of the extracted front end,
-    # on which the default sparse solver ran about ten times slower. The
-    # noise decks go back to the sparse solver, because KLU breaks .noise.
+    # takes the coupling capacitors of the extracted front end, on which the
+    # default sparse solver ran about ten times slower. The noise decks keep
+    # the sparse solver, because KLU breaks .noise.
     variable options "reltol=1e-3 method=gear klu"
+    variable noise_options "reltol=1e-3 method=gear"
 
     # Order of the keys in a parameter file
     variable scalar_keys {vcm vref rin_p rin_n ctrl_delay tap_delay decision_delay
@@ -270,12 +271,13 @@ proc model::write_params {path params title} {
 }
 
 # Header lines of every block deck
-proc model::deck_head {corner title} {
+proc model::deck_head {corner title {settings ""}} {
     variable options
+    if {$settings eq ""} {set settings $options}
     return [list "* $title" "" \
         ".include [dict get $corner header]" \
         ".include [dict get $corner netlist]" \
-        ".option $options" ""]
+        ".option $settings" ""]
 }
 
 # DC deck: the front end with its control nodes held
@@ -623,7 +625,7 @@ proc model::tap_delay {waves half t1 t2} {
 # Noise deck: the front end of the noise testbench, input-referred in 10 kHz
 proc model::noise_deck {corner root} {
     set text [read [set handle [open [file join $root benches lib frontend_noise.sp]]]][close $handle]
-    set lines [deck_head $corner "model parameters: front-end noise"]
+    set lines [deck_head $corner "model parameters: front-end noise" $model::noise_options]
     lappend lines $text
     lappend lines ".control" "set num_threads=1" "op"
     lappend lines "noise v(line_p, line_n) vdiff dec 20 1 10k 1" "setplot noise2"
