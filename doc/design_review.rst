@@ -438,7 +438,7 @@ bias reference.
        0.02%), element_ratio (at most 1%) and ctrl_cap_balance (at most
        2%), and a planted slip draws element p5 from units 0.7% long.
      - ``signoff run signoff/frontend.toml``: element_error 9e-7 to
-       8e-5 %, element_ratio 0.060 to 0.064 %, ctrl_cap_balance 0.09 %;
+       8e-5 %, element_ratio 0.060 to 0.064 %, ctrl_cap_balance 0.05 %;
        the planted slip fails element_error (faults check). LVS passes the
        slip, as expected.
    * - P4
@@ -448,7 +448,7 @@ bias reference.
      - control-path budget broken, model ctrl_delay off
      - The schematic draws each element as its units in series, and
        ctrl_delay is printed on the drawn front end and pair at every
-       corner. It is 54.2, 59.7 and 47.9 ns at tt, ss and ff (vco_pair
+       corner. It is 54.3, 59.7 and 48.0 ns at tt, ss and ff (vco_pair
        testbench on the drawn core), against 40.8, 46.8 and 37.0 ns with
        the schematic DAC, so the 50 ns budget is passed at tt and ss. The
        budget was derived again with the model, whose control lag is the

@@ -61,7 +61,7 @@ The figures are those of the recorded CI run below (`signoff run signoff/huivcoa
 
 ### Real-number model
 
-`model/huivcoadc_model.sv` is the loop written as its equations in SystemVerilog, with the very adc_logic of `rtl/` inside it. `doc/model.rst` describes its equations, its parameter file and its benches. Every bench that uses the model first simulates the block parameters at its own corner and mismatch sample (`benches/lib/model.tcl`): the input resistors, each DAC element through the level netlist of the DAC, the control-path and tap delays at a DAC step, the tuning table of both rings on the extracted VCO pair, the sampler decision, the input-referred noise of the noise testbench and the ring jitter from the .noise of the starving units. Each ring follows a local cubic law through its 18 table points, a quarter coarse step apart within two steps of rest, and each table level is counted over whole periods of the beat between the two rings, which pull each other by about 0.1% (note "Model SNDR: limited by the tuning table"). The model adds the noise and the jitter as seeded Gaussian sources.
+`model/huivcoadc_model.sv` is the loop written as its equations in SystemVerilog, with the very adc_logic of `rtl/` inside it. `doc/model.rst` describes its equations, its parameter file and its benches. Every bench that uses the model first simulates the block parameters at its own corner and mismatch sample (`benches/lib/model.tcl`): the input resistors and each DAC element through the extracted front end, the control-path and tap delays at a DAC step, the tuning table of both rings on the extracted VCO pair, the sampler decision, the input-referred noise of the noise testbench and the ring jitter from the .noise of the starving units. Each ring follows a local cubic law through its 18 table points, a quarter coarse step apart within two steps of rest, and each table level is counted over whole periods of the beat between the two rings, which pull each other by about 0.1% (note "Model SNDR: limited by the tuning table"). The model adds the noise and the jitter as seeded Gaussian sources.
 
 | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit |
 |---|---|---|---|---|
