@@ -8,7 +8,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS := frontend bias_ref vco_pair sampler clk_buf
+CELLS := rin_pair dac_cell frontend bias_ref vco_pair sampler clk_buf
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
 .PHONY: all netlists test test-measure ramp dc offset-mismatch noise-contributors blocks clean

@@ -29,10 +29,21 @@ let gain = onoise_total / inoise_total
 echo "vn_uvrms = $&vn"
 echo "line_gain_v_per_v = $&gain"
 
-* The front end and the VCO pair are simulated from their extracted
-* layouts, whose devices carry no schematic names, so the contributors are
-* listed by benches/noise_contributors.sp on the schematic (make
-* noise-contributors).
+* contributors outside the VCO pair, referred to the input
+* The VCO pair is simulated from its extracted layout, whose devices carry
+* no schematic names, so its own contributors are listed by
+* benches/noise_contributors.sp on the schematic (make noise-contributors).
+* A blank inside the quotes keeps ngspice from reading a dotted device name
+* as plot.vector.
+let rin_p = "onoise_total_n.xrin.xr1.nr1 "
+let rin_p = rin_p / gain / 1u
+let rin_n = "onoise_total_n.xrin.xr2.nr1 "
+let rin_n = rin_n / gain / 1u
+let element_p0 = "onoise_total_n.xdac.xep0.xr1.nr1 "
+let element_p0 = element_p0 / gain / 1u
+echo "noise_rin_p_uvrms = $&rin_p"
+echo "noise_rin_n_uvrms = $&rin_n"
+echo "noise_dac_element_p0_uvrms = $&element_p0"
 rusage all
 .endc
 

@@ -1,8 +1,6 @@
 vco_pair tuning, loop gain, control delay and supply current
 
-* KLU takes the coupling capacitors of the extracted front end, on which
-* the default sparse solver ran about ten times slower
-.option klu
+.include spice/dac.spice
 
 * supplies
 vsupply vdd 0 {vdd}
@@ -19,18 +17,20 @@ vcommon common 0 {vcm}
 xsource_p common inp 0 rppd w=2u l=0.77u
 xsource_n common inn 0 rppd w=2u l=0.77u
 
+xrin inp inn ctrl_p ctrl_n 0 rin_pair
+
 * DAC selects, c = -1 until 3.2 us, then c = 0
 * P side has 7 - c elements at vref, N side 8 + c.
 vsel_high sel_high 0 {vdd}
 vsel_low sel_low 0 0
 vsel_p7 sel_p7 0 pwl(0 {vdd} 3.2u {vdd} 3.2001u 0)
 vsel_n7 sel_n7 0 pwl(0 0 3.2u 0 3.2001u {vdd})
-xfront vref 0 inp inn ctrl_p ctrl_n
+xdac vref 0
 + sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_p7
 + sel_high sel_high sel_high sel_high sel_high sel_high sel_high
 + sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_n7
 + sel_high sel_high sel_high sel_high sel_high sel_high sel_high
-+ frontend
++ ctrl_p ctrl_n dac
 
 xvco vdd_dut 0 ibias ctrl_p ctrl_n
 + np10 np9 np8 np7 np6 np5 np4 np3 np2 np1 np0

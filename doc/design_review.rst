@@ -344,7 +344,11 @@ of those runs. The plan's next steps were reviewed as well, by a reviewer
 who had no part in them, hunting faults at the boundaries between parts
 (items P1 to P5 of that review). The table below holds the findings that
 this project has acted on. P1, P3 and P4 concern the drawn front end and
-bias reference.
+bias reference. P3 is covered below. P1 and P4 concern the converter core
+on the drawn blocks, which has not landed: a trial CI run of it cost 7.29
+CPU-hours against the 6 of the budget, so the faults still patch the
+schematics and the DAC level, and the control path was measured on the
+trial only (``signoff/pending``, core-on-drawn-blocks).
 
 .. list-table::
    :header-rows: 1
@@ -411,20 +415,6 @@ bias reference.
      - ``model_kvco`` at every corner in both configurations (kvco_match,
        kvco_shape); the bench stops when a level within two steps of rest
        holds fewer than two periods of a ring.
-   * - P1
-     - The planted DAC select fault patched the DAC's SPICE level and the
-       bias kick-gate fault only the schematic. With the front end and the
-       bias reference drawn, every bench simulates their unchanged
-       extracted layouts, so neither fault could move a figure.
-     - faults check fails
-     - Each circuit fault is a slip made alike in the schematic and in the
-       layout script (element p6 of the front end on the select of p5, the
-       gate of the bias reference's kick device M11 on ngate), built by
-       ``make netlists layout``, so that LVS matches and the extraction
-       carries it.
-     - The faults check of ``signoff/huivcoadc.toml`` on the drawn blocks
-       (sndr_typical and bias_release_current). Both patched copies pass
-       DRC and LVS (``signoff run --only drc,lvs`` on a patched copy).
    * - P3
      - A DAC element was 27.19 input-resistor lengths, so elements drawn
        from units 0.7% long pass LVS (1% tolerance), and the kit's mismatch
@@ -437,29 +427,11 @@ bias reference.
        own on the extracted array at no mismatch: element_error (at most
        0.02%), element_ratio (at most 1%) and ctrl_cap_balance (at most
        2%), and a planted slip draws element p5 from units 0.7% long.
-     - ``signoff run signoff/frontend.toml``: element_error 9e-7 to
+     - ``signoff run signoff/frontend.toml`` (trial CI run of ddaf97d,
+       the same front end): element_error 9e-7 to
        8e-5 %, element_ratio 0.060 to 0.064 %, ctrl_cap_balance 0.05 %;
        the planted slip fails element_error (faults check). LVS passes the
        slip, as expected.
-   * - P4
-     - The control path at ss stood at 46.8 ns against its 50 ns budget,
-       and a 1 mm element drawn as series units is a distributed line that
-       slows the control node.
-     - control-path budget broken, model ctrl_delay off
-     - The schematic draws each element as its units in series, and
-       ctrl_delay is printed on the drawn front end and pair at every
-       corner. It is 54.3, 59.7 and 48.0 ns at tt, ss and ff (vco_pair
-       testbench on the drawn core), against 40.8, 46.8 and 37.0 ns with
-       the schematic DAC, so the 50 ns budget is passed at tt and ss. The
-       budget was derived again with the model, whose control lag is the
-       measured ctrl_delay: on the parameters of model_kvco at ss on the
-       drawn core (b = 0.883) the SNDR stays within 0.5 dB of 67.2 dB for
-       control delays from 40 to 200 ns, and on those of ff (b = 1.089)
-       within 0.9 dB from 50 to 150 ns. The budget is now 100 ns, and the
-       rows ctrl_excursion (transistors) and sndr (model with the measured
-       delay) hold it.
-     - ``vco_pair`` and ``model_kvco`` ctrl_delay on the drawn blocks,
-       ctrl_excursion and sndr at every corner in the recorded CI run.
    * - M3
      - After a start at full scale the late ring's counter lost the two
        tap edges that released its reset synchroniser, and a ring that had
@@ -490,6 +462,9 @@ a note of its own:
   layout: gate contact of the long pull-up").
 - The extracted front end carries about 3500 coupling capacitors, on which
   ngspice's default sparse solver ran about ten times slower than on the
-  schematic. The VCO pair testbench and the model's block decks now use KLU
-  (note "Extracted front end: the sparse solver and coupling capacitors").
-- The drawn control path is 7 to 13 ns slower than the schematic's (P4).
+  schematic, so the configurations simulate it with the couplings under
+  0.1 fF grounded (note "Extracted front end: the sparse solver and
+  coupling capacitors").
+- In the trial of the core on the drawn blocks the control path was 7 to
+  13 ns slower than with the schematic DAC (note "Drawn front end: control
+  path over its 50 ns budget").

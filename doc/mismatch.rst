@@ -17,17 +17,17 @@ gives the same devices at tt, ss and ff.
 DAC elements
 ------------
 
-The DAC elements are now the rppd units of the drawn front end, and their
-mismatch is recorded by the ``dac_mismatch`` testbench of
-``signoff/frontend.toml`` (``benches/frontend_dac_mismatch.sp``) on the
-extracted array. It holds the control nodes at rest and finds each
-element's conductance from the change of the control-node current when that
-element alone is switched. Over five samples the sigma is 0.081% to 0.109%
-and the largest element error 0.187% to 0.265% (note "frontend: DAC element
-mismatch at the budget"). The rest of this section describes the testbench
-of the DAC level as it was before the front end was drawn, and its figures.
+The drawn front end, whose elements are nine rppd units each, has its own
+mismatch testbench, ``dac_mismatch`` of ``signoff/frontend.toml``
+(``benches/frontend_dac_mismatch.sp``), on the extracted array. It holds the
+control nodes at rest and finds each element's conductance from the change
+of the control-node current when that element alone is switched. Over five
+samples the sigma is 0.081% to 0.109% and the largest element error 0.187%
+to 0.265% (note "frontend: DAC element mismatch at the budget"). The rest of
+this section describes the testbench of the dac level, which the converter
+still simulates, and its figures.
 
-``benches/dac_mismatch.sp`` repeated the 30 elements of the dac level (one
+``benches/dac_mismatch.sp`` repeats the 30 elements of the dac level (one
 dac_cell instance each, switch included) and ties both inputs of rin_pair to
 the 0.6 V common mode. Each element output reaches its control
 node through its own 0 V source, so its current is read while all 30 elements

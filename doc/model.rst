@@ -198,10 +198,10 @@ takes one of the machine's simulation slots (see the README).
      - Circuit
      - Parameters
    * - dc
-     - the front end, both control nodes held at 0.45 V and at 0.65 V, the selects set by the coarse code from -8 to 7 as the logic sets them
+     - rin_pair and the dac level of the converter, both control nodes held at 0.45 V and at 0.65 V, the selects set by the coarse code from -8 to 7 as the logic sets them
      - rin_p, rin_n, element conductances
    * - step
-     - VCO pair with its sampler-input and tap loads behind the front end, stepped from c = -1 to c = 0 at zero input
+     - VCO pair with its sampler-input and tap loads behind rin_pair and the dac, stepped from c = -1 to c = 0 at zero input
      - control-path delay, tap delay, and the two points that size the table levels
    * - table_1 to table_3
      - VCO pair with its sampler-input and tap loads, each control node driven around its rest voltage through an rppd of the input resistor in parallel with 15 elements (12.7 kOhm at tt)

@@ -1,6 +1,6 @@
 # Corner crossings
 
-CROSSING_BENCHES := vco_pair noise bias_startup bias_release sampler clk_buf model_sndr
+CROSSING_BENCHES := vco_pair noise bias_startup bias_release sampler clk_buf dac_mismatch model_sndr
 CROSSING_CORNERS := $(shell awk '/^\[\[corner\]\]/ { corner = 1 } corner && /^name/ { gsub(/"/, "", $$3); print $$3; corner = 0 }' benches/crossings.toml)
 
 .PHONY: crossings

@@ -3,7 +3,8 @@
 .subckt adc_core vdd vss vref inp inn clk_in sel_p14 sel_p13 sel_p12 sel_p11 sel_p10 sel_p9 sel_p8 sel_p7 sel_p6 sel_p5 sel_p4 sel_p3 sel_p2 sel_p1 sel_p0 sel_n14 sel_n13 sel_n12 sel_n11 sel_n10 sel_n9 sel_n8 sel_n7 sel_n6 sel_n5 sel_n4 sel_n3 sel_n2 sel_n1 sel_n0 ph_q_p10 ph_q_p9 ph_q_p8 ph_q_p7 ph_q_p6 ph_q_p5 ph_q_p4 ph_q_p3 ph_q_p2 ph_q_p1 ph_q_p0 ph_q_n10 ph_q_n9 ph_q_n8 ph_q_n7 ph_q_n6 ph_q_n5 ph_q_n4 ph_q_n3 ph_q_n2 ph_q_n1 ph_q_n0 tap_p tap_n clk
 
 * Input resistors and feedback DAC
-xfront vref vss inp inn ctrl_p ctrl_n sel_p14 sel_p13 sel_p12 sel_p11 sel_p10 sel_p9 sel_p8 sel_p7 sel_p6 sel_p5 sel_p4 sel_p3 sel_p2 sel_p1 sel_p0 sel_n14 sel_n13 sel_n12 sel_n11 sel_n10 sel_n9 sel_n8 sel_n7 sel_n6 sel_n5 sel_n4 sel_n3 sel_n2 sel_n1 sel_n0 frontend
+xrin inp inn ctrl_p ctrl_n vss rin_pair
+xdac vref vss sel_p14 sel_p13 sel_p12 sel_p11 sel_p10 sel_p9 sel_p8 sel_p7 sel_p6 sel_p5 sel_p4 sel_p3 sel_p2 sel_p1 sel_p0 sel_n14 sel_n13 sel_n12 sel_n11 sel_n10 sel_n9 sel_n8 sel_n7 sel_n6 sel_n5 sel_n4 sel_n3 sel_n2 sel_n1 sel_n0 ctrl_p ctrl_n dac
 
 * Bias and ring oscillators
 xbias vdd vss ibias bias_ref

@@ -1,4 +1,5 @@
 * Front end at its noise operating point
+.include spice/dac.spice
 .options klu=0
 
 * supplies
@@ -18,15 +19,17 @@ eminus source_n common difference 0 -0.5
 xsource_p source_p inp 0 rppd w=2u l=0.77u
 xsource_n source_n inn 0 rppd w=2u l=0.77u
 
+xrin inp inn ctrl_p ctrl_n 0 rin_pair
+
 * DAC at c = 0: 7 elements high on the P side, 8 on the N side
 vsel_high sel_high 0 {vdd}
 vsel_low sel_low 0 0
-xfront vref 0 inp inn ctrl_p ctrl_n
+xdac vref 0
 + sel_low sel_low sel_low sel_low sel_low sel_low sel_low sel_low
 + sel_high sel_high sel_high sel_high sel_high sel_high sel_high
 + sel_low sel_low sel_low sel_low sel_low sel_low sel_low
 + sel_high sel_high sel_high sel_high sel_high sel_high sel_high sel_high
-+ frontend
++ ctrl_p ctrl_n dac
 
 xvco vdd 0 ibias ctrl_p ctrl_n
 + np10 np9 np8 np7 np6 np5 np4 np3 np2 np1 np0

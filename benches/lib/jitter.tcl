@@ -25,7 +25,8 @@ proc model::jitter_deck {corner root} {
     variable unit_nmos_resistor
     variable null_step
     set text [read [set handle [open [file join $root benches lib frontend_noise.sp]]]][close $handle]
-    set lines [deck_head $corner "model parameters: ring jitter" $model::noise_options]
+    set text [string map [list ".include spice/dac.spice" ".include $root/spice/dac.spice"] $text]
+    set lines [deck_head $corner "model parameters: ring jitter"]
     lappend lines $text
 
     # Place the units beside the front end

@@ -41,14 +41,10 @@ namespace eval model {
     variable beat_slowest 0.2e6
     variable table_decks 3
 
-    # Integration settings of the block simulations
+    # Integration settings of the block transients
     # reltol 1e-3 keeps the tuning decks inside the CPU budget of the model
-    # benches; kvco_match compares decks run with the same settings. KLU
-    # takes the coupling capacitors of the extracted front end, on which the
-    # default sparse solver ran about ten times slower. The noise decks keep
-    # the sparse solver, because KLU breaks .noise.
-    variable options "reltol=1e-3 method=gear klu"
-    variable noise_options "reltol=1e-3 method=gear"
+    # benches; kvco_match compares decks run with the same settings.
+    variable options "reltol=1e-3 method=gear"
 
     # Order of the keys in a parameter file
     variable scalar_keys {vcm vref rin_p rin_n ctrl_delay tap_delay decision_delay
@@ -271,22 +267,20 @@ proc model::write_params {path params title} {
 }
 
 # Header lines of every block deck
-proc model::deck_head {corner title {settings ""}} {
+proc model::deck_head {corner title} {
     variable options
-    if {$settings eq ""} {set settings $options}
     return [list "* $title" "" \
         ".include [dict get $corner header]" \
         ".include [dict get $corner netlist]" \
-        ".option $settings" ""]
+        ".option $options" ""]
 }
 
-# DC deck: the front end with its control nodes held
-# The selects are set by the coarse code as the logic sets them, so that
-# every element is reached through its own wiring. Each element's step
-# between the two codes that switch it is taken at two held control
-# voltages, which separates its conductance to vref when selected from its
-# conductance to ground when not. The input resistor's current does not
-# change with the code, so it drops out of every step.
+# DC deck: input resistors and the DAC level, control nodes held
+# The DAC is the level netlist of the converter, its selects set by the
+# coarse code as the logic sets them, so that every element is reached
+# through its own wiring. Each element's step between the two codes that
+# switch it is taken at two held control voltages, which separates its
+# conductance to vref when selected from its conductance to ground when not.
 proc model::dc_deck {corner root} {
     variable elements
     variable hold_low
@@ -294,12 +288,14 @@ proc model::dc_deck {corner root} {
     set lines [deck_head $corner "model parameters: input resistors and DAC elements"]
     lappend lines "* DC currents of a few hundred nanoamps must resolve one element to 0.01%"
     lappend lines ".option reltol=1e-6" ""
+    lappend lines ".include $root/spice/dac.spice" ""
     lappend lines "vsupply vdd 0 {vdd}" "vreference vref 0 {vref}" "vcommon common 0 {vcm}"
     lappend lines "vhold hold 0 $hold_low" ""
-    lappend lines "* inputs at the common mode, control nodes held"
+    lappend lines "* input resistors into the held control nodes"
     lappend lines "vin_p common in_p 0" "vin_n common in_n 0"
-    lappend lines "vctrl_p hold_p hold 0" "vctrl_n hold_n hold 0" ""
-    lappend lines "* selects, P side has 7 - c elements at vref and N side 8 + c"
+    lappend lines "xrin in_p in_n hold_p hold_n 0 rin_pair"
+    lappend lines "vrin_p hold_p hold 0" "vrin_n hold_n hold 0" ""
+    lappend lines "* DAC level, P side has 7 - c elements at vref and N side 8 + c"
     set ports {}
     foreach side {p n} {
         for {set k [expr {$elements - 1}]} {$k >= 0} {incr k -1} {
@@ -312,7 +308,8 @@ proc model::dc_deck {corner root} {
             lappend lines "bsel_$side$k sel_$side$k 0 v = {vdd} * ($condition ? 1 : 0)"
         }
     }
-    lappend lines "xfront vref 0 in_p in_n hold_p hold_n [join $ports { }] frontend"
+    lappend lines "xdac vref 0 [join $ports { }] dac_p dac_n dac"
+    lappend lines "vdac_p dac_p hold 0" "vdac_n dac_n hold 0"
     lappend lines "vcode code 0 0" ""
     lappend lines ".control" "set num_threads=1"
     lappend lines "dc vcode -8 7 1 vhold $hold_low $hold_high [expr {$hold_high - $hold_low}]"
@@ -322,7 +319,7 @@ proc model::dc_deck {corner root} {
     foreach side {p n} {
         lappend lines "let rin = mean((vcm_level - v(hold)) / i(vin_$side))"
         lappend lines "echo \"rin_$side = \$&rin\""
-        lappend lines "let current = i(vctrl_$side)"
+        lappend lines "let current = i(vdac_$side)"
         for {set k 0} {$k < $elements} {incr k} {
             # codes with the element deselected and selected, as vector indices
             if {$side eq "p"} {
@@ -428,7 +425,7 @@ proc model::pair_run_lines {stop probe_lines} {
     return $lines
 }
 
-# Step deck: the VCO pair behind the front end
+# Step deck: the VCO pair behind the input resistors and the DAC
 # The DAC steps from c = -1 to c = 0 at zero input, as in the VCO pair
 # testbench, which gives the control-path delay through the real DAC.
 proc model::tuning_deck {corner root levels {probe_lines 0}} {
@@ -440,6 +437,7 @@ proc model::tuning_deck {corner root levels {probe_lines 0}} {
     set edge 0.1e-9
 
     set lines [deck_head $corner "model parameters: VCO pair control step"]
+    lappend lines ".include $root/spice/dac.spice" ""
     lappend lines "vsupply vdd 0 {vdd}" "vreference vref_source 0 {vref}" "rreference vref_source vref 10"
     lappend lines "xbias vdd 0 ibias bias_ref" ""
 
@@ -465,6 +463,7 @@ proc model::tuning_deck {corner root levels {probe_lines 0}} {
     }
     lappend lines "vinput_p input_p 0 pwl([join $input_p { }])" "xsource_p input_p inp 0 rppd w=2u l=0.77u"
     lappend lines "vinput_n input_n 0 pwl([join $input_n { }])" "xsource_n input_n inn 0 rppd w=2u l=0.77u"
+    lappend lines "xrin inp inn ctrl_p ctrl_n 0 rin_pair"
     set ports {}
     foreach side {p n} {
         for {set k 14} {$k >= 0} {incr k -1} {
@@ -472,7 +471,7 @@ proc model::tuning_deck {corner root levels {probe_lines 0}} {
             lappend ports sel_$side$k
         }
     }
-    lappend lines "xfront vref 0 inp inn ctrl_p ctrl_n [join $ports { }] frontend" ""
+    lappend lines "xdac vref 0 [join $ports { }] ctrl_p ctrl_n dac" ""
     lappend lines {*}[pair_lines]
     lappend lines {*}[pair_run_lines $stop $probe_lines]
     return [join $lines \n]\n
@@ -625,7 +624,8 @@ proc model::tap_delay {waves half t1 t2} {
 # Noise deck: the front end of the noise testbench, input-referred in 10 kHz
 proc model::noise_deck {corner root} {
     set text [read [set handle [open [file join $root benches lib frontend_noise.sp]]]][close $handle]
-    set lines [deck_head $corner "model parameters: front-end noise" $model::noise_options]
+    set text [string map [list ".include spice/dac.spice" ".include $root/spice/dac.spice"] $text]
+    set lines [deck_head $corner "model parameters: front-end noise"]
     lappend lines $text
     lappend lines ".control" "set num_threads=1" "op"
     lappend lines "noise v(line_p, line_n) vdiff dec 20 1 10k 1" "setplot noise2"

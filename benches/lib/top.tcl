@@ -137,6 +137,7 @@ proc top::deck {corner root label input stop} {
     lappend lines "* Whole converter, $label" ""
     lappend lines ".include [dict get $corner header]"
     lappend lines ".include [dict get $corner netlist]"
+    lappend lines ".include $root/spice/dac.spice"
     lappend lines ".include $root/spice/adc_core.spice" ""
 
     lappend lines "* Supplies ramp up in 1 us"

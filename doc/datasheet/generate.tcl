@@ -114,11 +114,11 @@ proc limit_text {row} {
 # Name the simulation behind a figure
 # Benches whose name starts with model run the real-number model with
 # parameters simulated in the same run. Every other bench of the converter
-# simulates the front end, the bias reference and the VCO pair from their
-# extracted layouts and the samplers and clock buffer from schematics, and
-# the logic rows come from Icarus and the OpenROAD flow.
+# simulates the VCO pair from its extracted layout and the rest from
+# schematics, and the logic rows come from Icarus and the OpenROAD flow. The
+# front end and the bias reference have configurations of their own.
 proc source_of {config figure netlists} {
-    set drawn "front end, bias reference and VCO pair extracted"
+    set drawn "VCO pair extracted"
     set bench [lindex [split $figure .] 0]
     switch -glob -- $bench {
         model_kvco {

@@ -61,7 +61,7 @@ The figures are those of the recorded CI run below (`signoff run signoff/huivcoa
 
 ### Real-number model
 
-`model/huivcoadc_model.sv` is the loop written as its equations in SystemVerilog, with the very adc_logic of `rtl/` inside it. `doc/model.rst` describes its equations, its parameter file and its benches. Every bench that uses the model first simulates the block parameters at its own corner and mismatch sample (`benches/lib/model.tcl`): the input resistors and each DAC element through the extracted front end, the control-path and tap delays at a DAC step, the tuning table of both rings on the extracted VCO pair, the sampler decision, the input-referred noise of the noise testbench and the ring jitter from the .noise of the starving units. Each ring follows a local cubic law through its 18 table points, a quarter coarse step apart within two steps of rest, and each table level is counted over whole periods of the beat between the two rings, which pull each other by about 0.1% (note "Model SNDR: limited by the tuning table"). The model adds the noise and the jitter as seeded Gaussian sources.
+`model/huivcoadc_model.sv` is the loop written as its equations in SystemVerilog, with the very adc_logic of `rtl/` inside it. `doc/model.rst` describes its equations, its parameter file and its benches. Every bench that uses the model first simulates the block parameters at its own corner and mismatch sample (`benches/lib/model.tcl`): the input resistors, each DAC element through the level netlist of the DAC, the control-path and tap delays at a DAC step, the tuning table of both rings on the extracted VCO pair, the sampler decision, the input-referred noise of the noise testbench and the ring jitter from the .noise of the starving units. Each ring follows a local cubic law through its 18 table points, a quarter coarse step apart within two steps of rest, and each table level is counted over whole periods of the beat between the two rings, which pull each other by about 0.1% (note "Model SNDR: limited by the tuning table"). The model adds the noise and the jitter as seeded Gaussian sources.
 
 | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit |
 |---|---|---|---|---|
@@ -130,8 +130,8 @@ Each fault is a patch that `signoff run` applies to a copy of the project. Its f
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/dac_select_wiring.patch` | DAC element p6 wired to the select of p5, alike in the front end's schematic and layout script | the row sndr_typical of the project's own, model_sndr at tt without mismatch, one run instead of the fifteen of the row sndr |
-| `tests/faults/bias_startup_kick_gate.patch` | the gate of the bias reference's start-up kick device on ngate, alike in its schematic and layout script | the row bias_release_current of the bias_release testbench (no current after release from the zero-current state) |
+| `tests/faults/dac_select_wiring.patch` | DAC element p6 wired to the select of p5 in the DAC level | the row sndr_typical of the project's own, model_sndr at tt without mismatch, one run instead of the fifteen of the row sndr |
+| `tests/faults/bias_startup_kick_gate.patch` | the gate of the bias reference's start-up kick device on ngate | the row bias_release_current of the bias_release testbench (no current after release from the zero-current state) |
 | `tests/faults/logic_fall_copy_edge.patch` | the falling-edge copy of a ring count taken on the rising edge | the row logic_bench (41 failed checks) |
 | `tests/faults/vco_pair_stage_via.patch` | a via left out in every ring stage of the VCO pair layout | LVS of `signoff/vco_pair.toml` |
 | `tests/faults/frontend_unit_length.patch` | DAC element p5 drawn from units 0.7% long in the front-end layout, which LVS passes | the row element_error of `signoff/frontend.toml` |
@@ -150,7 +150,7 @@ Three analog blocks are drawn, each by one Magic script in `layout/` that places
 | frontend | `layout/frontend.tcl` | 129.6 um by 436.0 um | 56508 um2 | 276 equal rppd units of 0.5 um by 116.06 um in three rows with dummies, each element a cluster of three units in every row, P and N elements mirrored about the middle so that every centroid lies within a sixth of a strip of the centre, switches in a row above, guard ring | `doc/frontend_layout.png` |
 | bias_ref | `layout/bias_ref.tcl` | 44.0 um by 45.3 um | 1993 um2 | M1 in the centre of the eight units of M2 with dummies, the PMOS mirror units side by side with dummies, R1 as four series strips between dummies (note "bias_ref layout") | `doc/bias_ref_layout.png` |
 
-The planted fault of the VCO pair, a via left out in every ring stage, is caught by LVS. The front end's, one element drawn from units 0.7% long, passes LVS and is caught by its row element_error.
+The planted fault of the VCO pair, a via left out in every ring stage, is caught by LVS. The front end's, one element drawn from units 0.7% long, passes LVS and is caught by its row element_error. The converter's benches simulate the VCO pair from its layout and still simulate the front end and the bias reference from rin_pair, the dac level and the schematic of bias_ref, because the converter on the drawn blocks cost 7.29 CPU-hours in a trial CI run (`signoff/pending`, core-on-drawn-blocks).
 
 ### Corner crossings
 
@@ -211,8 +211,11 @@ Both commands build what they need from source first: the netlists of the leaf c
 
 | Block | Kind | Ports | Function |
 |---|---|---|---|
-| frontend | xschem, drawn in Magic | vref vss inp inn ctrl_p ctrl_n sel_p[14:0] sel_n[14:0] | input resistors of three parallel rppd units (19.7 kOhm) and 15 DAC elements a side of nine series units (531.7 kOhm, 27 Rin), each driven to vref or ground by two inverters on vref, at vref while its select is high |
-| bias_ref | xschem, drawn in Magic | vdd vss ibias | weak-inversion self-biased reference with start-up, 2 uA out |
+| rin_pair | xschem | inp inn ctrl_p ctrl_n vss | two matched rppd input resistors of 19.7 kOhm |
+| dac_cell | xschem | vref vss sel out | two inverters on vref and ground driving one rppd element of 27 Rin, at vref while sel is high |
+| dac | SPICE | vref vss sel_p[14:0] sel_n[14:0] ctrl_p ctrl_n | 15 dac_cell a side, each its own instance |
+| frontend | xschem, drawn in Magic | vref vss inp inn ctrl_p ctrl_n sel_p[14:0] sel_n[14:0] | the input resistors as three parallel rppd units (19.7 kOhm) and 15 DAC elements a side as nine series units (531.7 kOhm, 27 Rin), each driven to vref or ground by two inverters on vref, at vref while its select is high; signed off in its own configuration, and not yet in adc_core, which still uses rin_pair and the dac level |
+| bias_ref | xschem, drawn in Magic | vdd vss ibias | weak-inversion self-biased reference with start-up, 2 uA out; signed off drawn in its own configuration, from its schematic in the converter's |
 | vco_pair | xschem, drawn in Magic | vdd vss ibias ctrl_p ctrl_n ph_p[10:0] ph_n[10:0] tap_p tap_n | degenerated NMOS transconductor, starving-line mirrors, two 11-stage current-starved rings with 100 fF on every node, tap buffers |
 | sampler | xschem | vdd vss clk inp inn q | sense-amplifier flip-flop on two adjacent ring nodes |
 | clk_buf | xschem | vdd vss clk_in clk | clock buffer to 22 samplers and the logic |
