@@ -46,5 +46,5 @@ if {$count == 0} {
     puts "cpu_report: no simulation time under [lindex $argv 0]"
     exit 1
 }
-puts [format "simulations: %d, %.0f s of analysis time (%.2f CPU-hours)" $count $total [expr {$total / 3600.0}]]
+puts [format "simulations: %d, %.0f s of analysis time (%.2f hours, each analysis timed by the clock on the wall)" $count $total [expr {$total / 3600.0}]]
 puts [format "longest: %.0f s in %s" $longest $longest_path]

@@ -152,6 +152,32 @@ Three analog blocks are drawn, each by one Magic script in `layout/` that places
 
 The planted fault of the VCO pair, a via left out in every ring stage, is caught by LVS. The front end's, one element drawn from units 0.7% long, passes LVS and is caught by its row element_error. The converter's benches simulate the VCO pair from its layout and still simulate the front end and the bias reference from rin_pair, the dac level and the schematic of bias_ref, because the converter on the drawn blocks cost 7.29 CPU-hours in a trial CI run (`signoff/pending`, core-on-drawn-blocks).
 
+### Front end and bias reference, drawn
+
+The front end and the bias reference are judged drawn and extracted in configurations of their own, `signoff/frontend.toml` (the front end with the drawn VCO pair) and `signoff/bias_ref.toml` (the reference with the drawn VCO pair as load). The front end is simulated from Magic's extraction with the couplings under 0.1 fF grounded at both ends (note "Extracted front end: the sparse solver and coupling capacitors"). The figures are those of the recorded CI run below.
+
+| Row | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit |
+|---|---|---|---|---|---|
+| noise (locked) | input-referred noise, drawn front end and VCO pair, bias from a 2 uA source | 33.06 uVrms | 28.13 uVrms | 38.20 uVrms | at most 40 |
+| element_error (own) | largest element conductance error against its side's mean, no mismatch | 0.000001 % | 0.00008 % | 0.00003 % | at most 0.02 |
+| element_ratio (own) | input-resistor to element conductance against 27 | 0.060 % | 0.064 % | 0.062 % | at most 1 |
+| ctrl_cap_balance (own) | capacitance of ctrl_p against ctrl_n | 0.052 % | 0.052 % | 0.051 % | at most 2 |
+| dac_mismatch (own, stretch) | largest element error, five mismatch samples | 0.187 to 0.265 % | 0.187 to 0.265 % | 0.188 to 0.264 % | 0.1 |
+| startup (locked) | drawn bias reference within 1% after a 1 us supply ramp, drawn VCO pair as load | 1.62 us | 1.38 us | 1.20 us | at most 20 |
+
+Each bound of the project's own rows is derived beside it in `signoff/frontend.toml`. The largest element error of a mismatch sample is over 0.1% in every sample, as it was with the single-strip elements of the dac level, because the 0.1% budget holds the sigma of one element (0.081% to 0.109% over the five samples); the row records it as a stretch row (note "frontend: DAC element mismatch at the budget"). The noise testbench of the front end feeds the pair from a plain 2 uA source, so at ss and ff it differs from the converter's noise row, whose bias reference gives 1.42 and 2.67 uA there; with the source set to those currents the two agreed within 0.4 uVrms (`signoff sim` runs while the front end was drawn).
+
+In a trial of the converter on the drawn front end and bias reference (branch core-drawn, `signoff sim ... vco_pair`, not landed, `signoff/pending`), the VCO pair testbench gave these figures beside those of the converter as it stands:
+
+| Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C |
+|---|---|---|---|
+| loop gain b, schematic DAC and bias reference | 1.027 | 0.888 | 1.108 |
+| loop gain b, drawn front end and bias reference | 1.027 | 0.887 | 1.108 |
+| control delay, schematic DAC and bias reference | 40.8 ns | 46.8 ns | 37.0 ns |
+| control delay, drawn front end and bias reference | 54.3 ns | 59.7 ns | 48.0 ns |
+| rest frequency, schematic DAC and bias reference | 4.29 MHz | 2.76 MHz | 5.74 MHz |
+| rest frequency, drawn front end and bias reference | 4.27 MHz | 2.74 MHz | 5.71 MHz |
+
 ### Corner crossings
 
 `make crossings` runs the shortest testbench of every block at the crossings of the specification's ranges, outside CI. `doc/crossings.rst` has the results, and the design review table (`doc/design_review.rst`, items C1 to C4) the repairs. The VCO pair's transconductor no longer drops into triode at ff, 105 C and 1.08 V (loop gain 0.962, noise 37.2 uVrms there), the sampler decides every 1 mV input with the right sign from 0.2 to 0.75 vdd, and the DAC switch stays under 0.1% of the element. The loop gain still leaves its budget with the passives' corners against the transistors' (0.839 and 1.190), and the rest frequency at ss, -40 C, 1.32 V and at ff, 105 C, 1.08 V (2.66 and 6.07 MHz). These are open in `signoff/pending`.
