@@ -20,30 +20,6 @@ set rail_mid 39.7
 set rail_top 44.3
 set riser {drain2 1.6 ngate 28.0 startup 29.0 pgate 30.0}
 
-# Strap a terminal along y onto a metal2 track, on metal3 where it must
-# pass over metal1
-proc drop {terminal y {layer m1}} {
-    lassign [at $terminal] x y0
-    strap $x $y0 $y $layer
-}
-
-# Strap a point along y onto a metal2 track
-proc strap {x y0 y {layer m1}} {
-    if {$layer eq "m1"} {
-        wire m1 0.26 $x $y0 $x $y
-        via m1 m2 $x $y
-    } else {
-        via m1 m3 $x $y0
-        wire m3 0.3 $x $y0 $x $y
-        via m2 m3 $x $y
-    }
-}
-
-# Draw a metal2 track
-proc track {y x1 x2} {
-    wire m2 0.3 $x1 $y $x2 $y
-}
-
 # Join two metal2 tracks through a metal3 riser
 proc rise {x y1 y2} {
     via m2 m3 $x $y1

@@ -227,30 +227,6 @@ proc ring_frame {ring} {
     }
 }
 
-# Strap a terminal along y onto a metal2 track, on metal1, or on metal3
-# where the strap must pass over other metal1 straps
-proc drop {terminal y {layer m1}} {
-    lassign [at $terminal] x y0
-    strap $x $y0 $y $layer
-}
-
-# Strap a point along y onto a metal2 track
-proc strap {x y0 y {layer m1}} {
-    if {$layer eq "m1"} {
-        wire m1 0.26 $x $y0 $x $y
-        via m1 m2 $x $y
-    } else {
-        via m1 m3 $x $y0
-        wire m3 0.3 $x $y0 $x $y
-        via m2 m3 $x $y
-    }
-}
-
-# Draw a metal2 track
-proc track {y x1 x2} {
-    wire m2 0.3 $x1 $y $x2 $y
-}
-
 # Bias channels: T between the tail rows, G under the transconductor,
 # U under the mirror row. Quiet nets separate the starving lines in U,
 # because a P line beside an N line counts about twice on a differential
