@@ -3,7 +3,7 @@
 
 huivcoadc is a closed-loop ring-oscillator ADC for the phase-current sense channel of a motor-control chip on IHP SG13G2. It converts a differential input of ±0.4 V full scale at a 0.6 V common mode at 2 MS/s over a 10 kHz band, from a 1.2 V supply. Two 11-stage current-starved ring VCOs integrate the loop error, their counted and sampled phases form an 8-bit difference code, and its 4 MSBs drive a unary rppd resistor DAC back into the VCO control nodes. The output recombines the coarse code with the first difference of the truncated LSBs.
 
-Every figure below comes from the last `signoff run` of the two configurations, as printed in their tables. The Typical column is the typical corner (the mean over the mismatch samples where a row has them), and Min and Max run over the three corners and every sample. The From column says whether a figure comes from the real-number model, from transistors (the VCO pair from its drawn and extracted layout, every other block from its schematic with estimated wire loads), or from the logic.
+Every figure below comes from the last `signoff run` of the four configurations, as printed in their tables. The Typical column is the typical corner (the mean over the mismatch samples where a row has them), and Min and Max run over the three corners and every sample. The From column says whether a figure comes from the real-number model, from transistors (in the converter the VCO pair from its drawn and extracted layout and every other block from its schematic with estimated wire loads, and in the front end's and the bias reference's own tables those blocks from their drawn and extracted layouts), or from the logic.
 
 ## Pins
 
@@ -70,6 +70,22 @@ Hold rst_n low until the bias has settled (20 µs after the supply ramp at most,
 | kvco_match | The model's VCO gain against the drawn VCO pair, extracted with its capacitance, at each corner | 0.463 | 0.791 | 0.791 | at most 3 | % | model against the extracted VCO pair alone | met |
 | kvco_shape | Largest difference of the model's fp - fn from transistor points of the drawn pair between table points within one coarse step of rest, as a share of one coarse step's change of fp - fn | 0.0646 | 0.1568 | 0.1568 | at most 0.4 | % | model against the extracted VCO pair alone | met |
 
+## Front end, drawn and extracted
+
+| Row | Figure | Min | Typical | Max | Limit | Unit | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| noise | Input-referred noise from 1 Hz to 10 kHz, .noise estimate over the drawn input resistors and DAC and the drawn VCO pair's control devices at rest bias | 28.13 | 33.06 | 38.2 | at most 40 | uVrms | extracted front end and VCO pair | met |
+| element_error | Largest difference of an element's conductance from the mean of its side, each element switched alone between ground and vref with the control nodes held at rest, extracted array without mismatch | 8.974e-07 | 8.974e-07 | 7.858e-05 | at most 0.02 | % | extracted front end and VCO pair | met |
+| element_ratio | Difference of the ratio of the input resistor's conductance to the mean element conductance, switches included, from its design value 27, larger of the two sides, extracted array without mismatch | 0.05981 | 0.05981 | 0.06433 | at most 1 | % | extracted front end and VCO pair | met |
+| ctrl_cap_balance | Difference of the capacitance at ctrl_p from that at ctrl_n, Im(Y) / omega at 100 kHz with both nodes driven in antiphase at rest, inputs and vref held, DAC at c = 0, extracted array | 0.0509 | 0.05164 | 0.05176 | at most 2 | % | extracted front end and VCO pair | met |
+| dac_mismatch | Largest difference of an element's conductance from the mean of its side with the kit's mismatch, extracted array, each of five samples | 0.1871 | 0.2181 | 0.265 | stretch, at most 0.1 | % | extracted front end and VCO pair | missed (stretch) |
+
+## Bias reference, drawn and extracted
+
+| Row | Figure | Min | Typical | Max | Limit | Unit | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| startup | Time from the start of a 1 us supply ramp until the drawn bias reference's current stays within 1% of its final value, drawn VCO pair as load | 1.195 | 1.618 | 1.618 | at most 20 | us | extracted bias reference and VCO pair | met |
+
 ## Curves
 
 ![DC transfer at the three corners](dc_transfer.png)
@@ -85,4 +101,8 @@ Hold rst_n low until the bias has settled (20 µs after the supply ramp at most,
 ## Layout
 
 ![VCO pair layout](../vco_pair_layout.png)
+
+![Front-end layout](../frontend_layout.png)
+
+![Bias reference layout](../bias_ref_layout.png)
 
