@@ -345,10 +345,11 @@ who had no part in them, hunting faults at the boundaries between parts
 (items P1 to P5 of that review). The table below holds the findings that
 this project has acted on. P1, P3 and P4 concern the drawn front end and
 bias reference. P3 is covered below. P1 and P4 concern the converter core
-on the drawn blocks, which has not landed: a trial CI run of it cost 7.29
-CPU-hours against the 6 of the budget, so the faults still patch the
-schematics and the DAC level, and the control path was measured on the
-trial only (``signoff/pending``, core-on-drawn-blocks).
+on the drawn blocks, which has not landed: a trial CI run of it summed 7.29
+hours of analysis time and its row sndr lost four of fifteen mismatch
+samples, so the faults still patch the schematics and the DAC level, and
+the control path was measured on the trial only (``signoff/pending``,
+core-on-drawn-blocks).
 
 .. list-table::
    :header-rows: 1
@@ -381,9 +382,12 @@ trial only (``signoff/pending``, core-on-drawn-blocks).
      - As M1, with tolerance and time-step settings left alone, and every
        bench's limit at least twice its wall time in the recorded run.
      - The recorded CI run (README), the ``cpu_s`` figure of every bench.
-       The CI run of 135b7fb took 4.26 CPU-hours, within the 6 of the
-       reviewed budget and over its aim of 4. The samplers are about 61% of
-       a whole-converter run (note "Sign-off: time limits met under load").
+       In the CI run of 113162a, with the four configurations side by
+       side, the cores were busy for 4.56 CPU-hours during the sign-off,
+       within the 6 of the reviewed budget and over its aim of 4 (the run
+       of 135b7fb, two configurations, summed 4.26 hours of analysis time,
+       which is wall-clock time). The samplers are about 61% of a
+       whole-converter run (note "Sign-off: time limits met under load").
    * - M2
      - The model interpolated its 8-point tuning table linearly, so its gain
        jumped at every table point. Resampling the same points through a

@@ -89,3 +89,20 @@ decision through the next precharge. A smaller output latch would save two
 to four transistors a sampler, under 10% of a level. The aim of 4
 CPU-hours needs a cheaper sampler architecture, which the plan does not
 have, so ``ci-time`` stays open with the figures of the last CI run.
+
+Analysis time is not processor time
+-----------------------------------
+
+ngspice's "Total analysis time" is wall-clock time. Eight copies of that
+4 us deck side by side took 57 to 64 s each, as one alone (64.6 s), but
+sixteen copies side by side took 128 to 137 s each, while each used 71 s
+of user time (``/usr/bin/time``). The deck benches that signoff starts at
+every corner run outside the simulation slots, so while they run the
+machine holds more simulations than cores, and the sum of the analysis
+times counts the waiting as well. The CI run of 3a483ef, the circuit of
+135b7fb with the front end's and the bias reference's configurations
+beside it, summed 22924 s of analysis time (6.37 hours), with the same
+ramp segments taking about 910 s against about 505 s in the run of 135b7fb.
+``.ci/run`` therefore prints the busy time of every core during the
+sign-offs, from the kernel's counters, as the sign-off's processor time,
+and the sum of the analysis times only as the breakdown by simulation.

@@ -150,7 +150,7 @@ Three analog blocks are drawn, each by one Magic script in `layout/` that places
 | frontend | `layout/frontend.tcl` | 129.6 um by 436.0 um | 56508 um2 | 276 equal rppd units of 0.5 um by 116.06 um in three rows with dummies, each element a cluster of three units in every row, P and N elements mirrored about the middle so that every centroid lies within a sixth of a strip of the centre, switches in a row above, guard ring | `doc/frontend_layout.png` |
 | bias_ref | `layout/bias_ref.tcl` | 44.0 um by 45.3 um | 1993 um2 | M1 in the centre of the eight units of M2 with dummies, the PMOS mirror units side by side with dummies, R1 as four series strips between dummies (note "bias_ref layout") | `doc/bias_ref_layout.png` |
 
-The planted fault of the VCO pair, a via left out in every ring stage, is caught by LVS. The front end's, one element drawn from units 0.7% long, passes LVS and is caught by its row element_error. The converter's benches simulate the VCO pair from its layout and still simulate the front end and the bias reference from rin_pair, the dac level and the schematic of bias_ref, because the converter on the drawn blocks cost 7.29 CPU-hours in a trial CI run (`signoff/pending`, core-on-drawn-blocks).
+The planted fault of the VCO pair, a via left out in every ring stage, is caught by LVS. The front end's, one element drawn from units 0.7% long, passes LVS and is caught by its row element_error. The converter's benches simulate the VCO pair from its layout and still simulate the front end and the bias reference from rin_pair, the dac level and the schematic of bias_ref, because the converter on the drawn blocks summed 7.29 hours of analysis time in a trial CI run, and its row sndr lost four of fifteen mismatch samples there (`signoff/pending`, core-on-drawn-blocks).
 
 ### Front end and bias reference, drawn
 
@@ -204,7 +204,7 @@ The project needs these tools on the machine, as found on the chip image it is d
 
 `signoff run` starts every bench at every corner and sample at once. Every ngspice run of the command benches therefore takes one of as many simulation slots as the machine has cores, a lock on a file in `$TMPDIR/huivcoadc_slots` that the kernel releases when the run ends in any way, and waits for one while all are taken. The whole-converter runs ask for a slot every second and the block decks every three seconds, so the long runs start first. The waiting counts against a bench's time limit, so each limit is at least twice the bench's wall time in the recorded run. Every bench prints the analysis time of its simulations (`cpu_s`, and `cpu_s_*` for each run of a command bench).
 
-`bash .ci/run` in a fresh clone of commit 135b7fb, with an empty HOME and nothing else running on the 8-core machine, exited 0 after 32 minutes (02:09:19 to 02:41:25). Both configurations ended in SIGNOFF PASS. The two sign-offs side by side took 1909 s of wall time, and their 251 simulations 15331 s of analysis time (4.26 CPU-hours): the 15 DC levels and their model extractions 6921 s, the 4 ramp segments 2006 s, model_sndr 3289 s of block simulations and 534 s of model records, model_kvco 721 s in the converter's configuration and 608 s in the VCO pair's, bias_startup 912 s, the planted faults 173 s and the rest under 200 s. The longest simulation took 509 s (a ramp segment). That is below the 6 CPU-hours of the reviewed plan but above its aim of 4, and the CI above the 30 minutes that the specification aims at, so both stay in `signoff/pending` (ci-time). The longest wall times of a bench at one corner were 1407 s (top_dc), 1388 s (top_ramp), 1159 s (model_kvco, mostly waiting for slots), 1117 s (model_kvco of the VCO pair), 902 s (model_sndr) and 339 s (bias_startup), each under half its limit. Every row figure of that run equals the one of the run of bd018e5 before it, which built the datasheet in `doc/datasheet`; the figures in the tables above come from these runs.
+`bash .ci/run` in a fresh clone of commit 113162a, with an empty HOME and nothing else running on the 8-core machine, exited 0 after 37 minutes (07:19:32 to 07:56:11). All four configurations ended in SIGNOFF PASS. The four sign-offs side by side took 2169 s of wall time, and the cores were busy for 16417 s during them (4.56 CPU-hours, from the kernel's counters, which `.ci/run` prints). ngspice's analysis time is wall-clock time, which also counts a simulation's wait for a core while more simulations than cores run (note "Sign-off: time limits met under load"), so the 278 simulations summed 19520 s of it: the 15 DC levels and their model extractions 8570 s, the 4 ramp segments 2400 s, model_sndr 3829 s, bias_startup 1368 s in the converter's configuration and 1475 s in the bias reference's, model_kvco 757 s in the converter's configuration and 652 s in the VCO pair's, the planted faults 178 s and the rest under 200 s. The longest simulation took 784 s (a ramp segment). The longest wall times of a bench at one corner were 1762 s (model_kvco of the VCO pair, mostly waiting for slots, limit 60 minutes), 1661 s (top_ramp), 1592 s (top_dc), 1350 s (model_kvco), 1177 s (model_sndr) and 564 s (bias_startup of the bias reference), each at most half its limit. The processor time is below the 6 CPU-hours of the reviewed plan but above its aim of 4, and the CI above the 30 minutes that the specification aims at, so both stay in `signoff/pending` (ci-time). Every row figure of the converter equals the one of the CI run of 135b7fb, whose sums of analysis time were 15331 s for 251 simulations; the datasheet in `doc/datasheet` was built by the run of 113162a, and the figures in the tables above come from these runs.
 
 ## Getting started
 
