@@ -198,7 +198,7 @@ The project needs these tools on the machine, as found on the chip image it is d
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the flow of adc_logic (`make flow`, the flow testbench) |
 | IHP SG13G2 kit under `$PDK_ROOT` | sg13_lv MOS, rppd and cap_cmim devices, their models and Magic device generators |
 
-`.ci/run` installs the Debian packages it needs (make, tcl, tcllib, imagemagick, fontconfig, fonts-dejavu-core) and stops if one of the tools above is missing. It builds everything, runs `make test`, signs off every configuration side by side, prints the wall time of the sign-off and the sum of the analysis time of every simulation in it (`benches/lib/cpu_report.tcl`), and builds the datasheet from those runs.
+`.ci/run` installs the Debian packages it needs (make, tcl, tcllib, imagemagick, fontconfig, fonts-dejavu-core) and stops if one of the tools above is missing. It builds everything, runs `make test`, signs off every configuration side by side, prints the wall time of the sign-off, the busy time of the cores during it (its processor time) and the sum of the analysis time of every simulation in it (`benches/lib/cpu_report.tcl`), and builds the datasheet from those runs.
 
 ### Sign-off cost
 
