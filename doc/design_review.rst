@@ -431,9 +431,9 @@ core-on-drawn-blocks).
        own on the extracted array at no mismatch: element_error (at most
        0.02%), element_ratio (at most 1%) and ctrl_cap_balance (at most
        2%), and a planted slip draws element p5 from units 0.7% long.
-     - ``signoff run signoff/frontend.toml`` (trial CI run of ddaf97d,
-       the same front end): element_error 9e-7 to
-       8e-5 %, element_ratio 0.060 to 0.064 %, ctrl_cap_balance 0.05 %;
+     - ``signoff run signoff/frontend.toml`` in the CI run of 113162a
+       (the trial run of ddaf97d gave the same figures): element_error 9e-7
+       to 8e-5 %, element_ratio 0.060 to 0.064 %, ctrl_cap_balance 0.05 %;
        the planted slip fails element_error (faults check). LVS passes the
        slip, as expected.
    * - M3
@@ -466,7 +466,7 @@ a note of its own:
   layout: gate contact of the long pull-up").
 - The extracted front end carries about 3500 coupling capacitors, on which
   ngspice's default sparse solver ran about ten times slower than on the
-  schematic, so the configurations simulate it with the couplings under
+  schematic, so the front end's configuration simulates it with the couplings under
   0.1 fF grounded (note "Extracted front end: the sparse solver and
   coupling capacitors").
 - In the trial of the core on the drawn blocks the control path was 7 to

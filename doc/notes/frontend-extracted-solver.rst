@@ -27,7 +27,7 @@ own.
 Fix
 ---
 
-Every configuration simulates the front end from Magic's extraction with
+The front end's configuration simulates it from Magic's extraction with
 each coupling under 0.1 fF grounded at both ends (``layout/grounded.tcl``,
 2690 of 4087 capacitors, cell key ``extracted``), which signoff's pex check
 holds against the schematic. The noise deck at ss then took 2.8 s with
