@@ -464,6 +464,11 @@ a note of its own:
 - The kit's generator draws the gate contact of the 30 um start-up
   pull-ups of the bias reference close to their terminals (note "bias_ref
   layout: gate contact of the long pull-up").
+- The start-up kick device of the bias reference lay up to 20.7 um from the
+  nearest substrate tie, over the kit's 20 um (LU.b), which the kit's deck
+  does not flag while another part of the same shape is in reach; a tie
+  column beside it mends it (note "bias_ref layout: substrate tie of the
+  start-up kick device").
 - The extracted front end carries about 3500 coupling capacitors, on which
   ngspice's default sparse solver ran about ten times slower than on the
   schematic, so the front end's configuration simulates it with the couplings under

@@ -183,7 +183,7 @@ puts "bias_ref: devices placed"
 foreach {net x1 x2} {vss 0.5 40.5 degen 2.5 40.5 drain2 1.6 40.5} {
     track [dict get $channel_a $net] $x1 $x2
 }
-foreach {net x1 x2} {vss 0.5 25.5 ngate 9.0 28.0 drain2 1.6 14.5 pgate 11.5 30.0 startup 18.0 29.0} {
+foreach {net x1 x2} {vss 0.5 26.6 ngate 9.0 28.0 drain2 1.6 14.5 pgate 11.5 30.0 startup 18.0 29.0} {
     track [dict get $channel_b $net] $x1 $x2
 }
 foreach {net x1 x2} {cascode 7.5 26.0 ngate 19.0 28.0 startup 24.0 37.2 pgate 16.0 30.0 ibias 1.0 37.0} {
@@ -203,6 +203,13 @@ tie_y [expr {$right - 0.5}] 0.4 31.0
 foreach y [list [dict get $channel_a vss] [dict get $channel_b vss]] {
     via m1 m2 0.5 $y
 }
+
+# The start-up kick device M11 lies up to 20.7 um from the side columns and
+# the rail's tie, over the kit's 20 um from any part of N+Activ outside NWell
+# to a substrate tie (LU.b), so a column beside it, strapped to channel B,
+# ties the cascode row
+tie_y 26.6 22.8 30.8
+strap 26.6 22.8 [dict get $channel_b vss]
 
 # Draw the well, its ties and the supply rails
 rect nwell 0 [expr {$gate_b - 0.9}] $right [expr {$rail_top + 1.0}]

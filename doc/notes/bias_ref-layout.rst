@@ -37,7 +37,10 @@ contains:
 - the pull-up M9 and above it M8, both lying along the block between the
   two supply rails.
 
-Substrate ties run along the bottom rail and up both sides of the NMOS rows.
+Substrate ties run along the bottom rail and up both sides of the NMOS rows,
+and a tie column beside M11, strapped to the vss track of channel B, keeps
+every part of the cascode row within the kit's 20 um of a tie (LU.b, note
+"bias_ref layout: substrate tie of the start-up kick device").
 The well is tied under both supply rails. The ports are labelled in the top
 cell on metal (``vss`` and ``vdd`` on their rails in metal1, ``ibias`` at the
 left end of its channel C track in metal2).

@@ -148,7 +148,7 @@ Three analog blocks are drawn, each by one Magic script in `layout/` that places
 |---|---|---|---|---|---|
 | vco_pair | `layout/vco_pair.tcl` | 134.9 um by 96.2 um | 12977 um2 | rings side by side, mirrored about the shared ground rail (note "vco_pair layout") | `doc/vco_pair_layout.png` |
 | frontend | `layout/frontend.tcl` | 129.6 um by 436.0 um | 56508 um2 | 276 equal rppd units of 0.5 um by 116.06 um in three rows with dummies, each element a cluster of three units in every row, P and N elements mirrored about the middle so that every centroid lies within a sixth of a strip of the centre, switches in a row above, guard ring | `doc/frontend_layout.png` |
-| bias_ref | `layout/bias_ref.tcl` | 44.0 um by 45.3 um | 1993 um2 | M1 in the centre of the eight units of M2 with dummies, the PMOS mirror units side by side with dummies, R1 as four series strips between dummies (note "bias_ref layout") | `doc/bias_ref_layout.png` |
+| bias_ref | `layout/bias_ref.tcl` | 44.0 um by 45.3 um | 1993 um2 | M1 in the centre of the eight units of M2 with dummies, the PMOS mirror units side by side with dummies, R1 as four series strips between dummies, substrate ties along the rail, up both sides and beside the start-up kick device, every part of N+Activ within 20 um of one (note "bias_ref layout") | `doc/bias_ref_layout.png` |
 
 The planted fault of the VCO pair, a via left out in every ring stage, is caught by LVS. The front end's, one element drawn from units 0.7% long, passes LVS and is caught by its row element_error. The converter's benches simulate the VCO pair from its layout and still simulate the front end and the bias reference from rin_pair, the dac level and the schematic of bias_ref, because the converter on the drawn blocks summed 7.29 hours of analysis time in a trial CI run, and its row sndr lost four of fifteen mismatch samples there (`signoff/pending`, core-on-drawn-blocks).
 
