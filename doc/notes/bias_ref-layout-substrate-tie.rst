@@ -36,5 +36,6 @@ On the GDS of ``make layout``, every part of N+Activ outside NWell was
 measured against the substrate ties grown by 20 um (a KLayout script run
 outside the project, with a 256-sided circle): none of the bias reference,
 the VCO pair or the front end is out of reach. ``signoff run
-signoff/bias_ref.toml --only drc,lvs`` reports no violation and 12 devices
-and 3 ports matching.
+signoff/bias_ref.toml`` in the CI run of 50e16a4 ended in SIGNOFF PASS, with
+no DRC violation, 12 devices and 3 ports matching and the start-up row at
+1.614, 1.387 and 1.195 us (1.618, 1.385 and 1.195 us without the column).

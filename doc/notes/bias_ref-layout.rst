@@ -72,13 +72,13 @@ Results
 ``signoff run signoff/bias_ref.toml`` matches 12 devices and 3 ports and
 finds no DRC violation. The start-up testbench (``bias_startup``, a 1 us
 supply ramp with the drawn VCO pair as load) gives the figures below on the
-extracted netlists.
+extracted netlists, in the CI run of 50e16a4.
 
 ============= ================ ================ ===================
 Corner        ``settle_us``    ``ibias_ua``     ``supply_ua``
 ============= ================ ================ ===================
-tt_1p20V_27C  1.618            2.022            106.3
-ss_1p08V_m40C 1.385            1.413            69.3
+tt_1p20V_27C  1.614            2.022            106.3
+ss_1p08V_m40C 1.387            1.413            69.3
 ff_1p32V_105C 1.195            2.649            148.2
 ============= ================ ================ ===================
 

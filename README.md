@@ -154,7 +154,7 @@ The planted fault of the VCO pair, a via left out in every ring stage, is caught
 
 ### Front end and bias reference, drawn
 
-The front end and the bias reference are judged drawn and extracted in configurations of their own, `signoff/frontend.toml` (the front end with the drawn VCO pair) and `signoff/bias_ref.toml` (the reference with the drawn VCO pair as load). The front end is simulated from Magic's extraction with the couplings under 0.1 fF grounded at both ends (note "Extracted front end: the sparse solver and coupling capacitors"). The figures are those of the recorded CI run below.
+The front end and the bias reference are judged drawn and extracted in configurations of their own, `signoff/frontend.toml` (the front end with the drawn VCO pair) and `signoff/bias_ref.toml` (the reference with the drawn VCO pair as load). The front end is simulated from Magic's extraction with the couplings under 0.1 fF grounded at both ends (note "Extracted front end: the sparse solver and coupling capacitors"). The figures are those of the recorded CI run below, the startup row's those of the CI run of 50e16a4.
 
 | Row | Figure | tt_1p20V_27C | ss_1p08V_m40C | ff_1p32V_105C | Limit |
 |---|---|---|---|---|---|
@@ -163,7 +163,7 @@ The front end and the bias reference are judged drawn and extracted in configura
 | element_ratio (own) | input-resistor to element conductance against 27 | 0.060 % | 0.064 % | 0.062 % | at most 1 |
 | ctrl_cap_balance (own) | capacitance of ctrl_p against ctrl_n | 0.052 % | 0.052 % | 0.051 % | at most 2 |
 | dac_mismatch (own, stretch) | largest element error, five mismatch samples | 0.187 to 0.265 % | 0.187 to 0.265 % | 0.188 to 0.264 % | 0.1 |
-| startup (locked) | drawn bias reference within 1% after a 1 us supply ramp, drawn VCO pair as load | 1.62 us | 1.38 us | 1.20 us | at most 20 |
+| startup (locked) | drawn bias reference within 1% after a 1 us supply ramp, drawn VCO pair as load | 1.61 us | 1.39 us | 1.20 us | at most 20 |
 
 Each bound of the project's own rows is derived beside it in `signoff/frontend.toml`. The largest element error of a mismatch sample is over 0.1% in every sample, as it was with the single-strip elements of the dac level, because the 0.1% budget holds the sigma of one element (0.081% to 0.109% over the five samples); the row records it as a stretch row (note "frontend: DAC element mismatch at the budget"). The noise testbench of the front end feeds the pair from a plain 2 uA source, so at ss and ff it differs from the converter's noise row, whose bias reference gives 1.42 and 2.67 uA there; with the source set to those currents the two agreed within 0.4 uVrms (`signoff sim` runs while the front end was drawn).
 
@@ -204,7 +204,9 @@ The project needs these tools on the machine, as found on the chip image it is d
 
 `signoff run` starts every bench at every corner and sample at once. Every ngspice run of the command benches therefore takes one of as many simulation slots as the machine has cores, a lock on a file in `$TMPDIR/huivcoadc_slots` that the kernel releases when the run ends in any way, and waits for one while all are taken. The whole-converter runs ask for a slot every second and the block decks every three seconds, so the long runs start first. The waiting counts against a bench's time limit, so each limit is at least twice the bench's wall time in the recorded run. Every bench prints the analysis time of its simulations (`cpu_s`, and `cpu_s_*` for each run of a command bench).
 
-`bash .ci/run` in a fresh clone of commit 113162a, with an empty HOME and nothing else running on the 8-core machine, exited 0 after 37 minutes (07:19:32 to 07:56:11). All four configurations ended in SIGNOFF PASS. The four sign-offs side by side took 2169 s of wall time, and the cores were busy for 16417 s during them (4.56 CPU-hours, from the kernel's counters, which `.ci/run` prints). ngspice's analysis time is wall-clock time, which also counts a simulation's wait for a core while more simulations than cores run (note "Sign-off: time limits met under load"), so the 278 simulations summed 19520 s of it: the 15 DC levels and their model extractions 8570 s, the 4 ramp segments 2400 s, model_sndr 3829 s, bias_startup 1368 s in the converter's configuration and 1475 s in the bias reference's, model_kvco 757 s in the converter's configuration and 652 s in the VCO pair's, the planted faults 178 s and the rest under 200 s. The longest simulation took 784 s (a ramp segment). The longest wall times of a bench at one corner were 1762 s (model_kvco of the VCO pair, mostly waiting for slots, limit 60 minutes), 1661 s (top_ramp), 1592 s (top_dc), 1350 s (model_kvco), 1177 s (model_sndr) and 564 s (bias_startup of the bias reference), each at most half its limit. The processor time is below the 6 CPU-hours of the reviewed plan but above its aim of 4, and the CI above the 30 minutes that the specification aims at, so both stay in `signoff/pending` (ci-time). Every row figure of the converter equals the one of the CI run of 135b7fb, whose sums of analysis time were 15331 s for 251 simulations; the datasheet in `doc/datasheet` was built by the run of 113162a, and the figures in the tables above come from these runs.
+`bash .ci/run` in a fresh clone of commit 113162a, with an empty HOME and nothing else running on the 8-core machine, exited 0 after 37 minutes (07:19:32 to 07:56:11). All four configurations ended in SIGNOFF PASS. The four sign-offs side by side took 2169 s of wall time, and the cores were busy for 16417 s during them (4.56 CPU-hours, from the kernel's counters, which `.ci/run` prints). ngspice's analysis time is wall-clock time, which also counts a simulation's wait for a core while more simulations than cores run (note "Sign-off: time limits met under load"), so the 278 simulations summed 19520 s of it: the 15 DC levels and their model extractions 8570 s, the 4 ramp segments 2400 s, model_sndr 3829 s, bias_startup 1368 s in the converter's configuration and 1475 s in the bias reference's, model_kvco 757 s in the converter's configuration and 652 s in the VCO pair's, the planted faults 178 s and the rest under 200 s. The longest simulation took 784 s (a ramp segment). The longest wall times of a bench at one corner were 1762 s (model_kvco of the VCO pair, mostly waiting for slots, limit 60 minutes), 1661 s (top_ramp), 1592 s (top_dc), 1350 s (model_kvco), 1177 s (model_sndr) and 564 s (bias_startup of the bias reference), each at most half its limit. The processor time is below the 6 CPU-hours of the reviewed plan but above its aim of 4, and the CI above the 30 minutes that the specification aims at, so both stay in `signoff/pending` (ci-time). Every row figure of the converter equals the one of the CI run of 135b7fb, whose sums of analysis time were 15331 s for 251 simulations; the figures in the tables above come from these runs.
+
+`bash .ci/run` in a fresh clone of commit 50e16a4, which adds a substrate tie column to the bias reference's layout and changes nothing else, under the same conditions, exited 0 after 41 minutes (06:23 to 07:04). All four configurations ended in SIGNOFF PASS, and every row figure but the drawn bias reference's startup equals that of the run of 113162a (startup 1.614, 1.387 and 1.195 us against 1.618, 1.385 and 1.195 us). The sign-off took 2451 s of wall time, the cores were busy for 18609 s during it (5.17 CPU-hours), and its 278 simulations summed 22253 s of analysis time, the longest 925 s (a ramp segment). The datasheet in `doc/datasheet` was built by this run.
 
 ## Getting started
 

@@ -84,7 +84,7 @@ Hold rst_n low until the bias has settled (20 µs after the supply ramp at most,
 
 | Row | Figure | Min | Typical | Max | Limit | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| startup | Time from the start of a 1 us supply ramp until the drawn bias reference's current stays within 1% of its final value, drawn VCO pair as load | 1.195 | 1.618 | 1.618 | at most 20 | us | extracted bias reference and VCO pair | met |
+| startup | Time from the start of a 1 us supply ramp until the drawn bias reference's current stays within 1% of its final value, drawn VCO pair as load | 1.195 | 1.614 | 1.614 | at most 20 | us | extracted bias reference and VCO pair | met |
 
 ## Curves
 
