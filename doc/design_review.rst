@@ -387,8 +387,9 @@ core-on-drawn-blocks).
        within the 6 of the reviewed budget and over its aim of 4 (the run
        of 135b7fb, two configurations, summed 4.26 hours of analysis time,
        which is wall-clock time). The CI run of 50e16a4, the same circuits
-       but for a substrate tie of the bias reference, took 5.17 CPU-hours. The samplers are about 61% of a
-       whole-converter run (note "Sign-off: time limits met under load").
+       but for a substrate tie of the bias reference, took 5.17 CPU-hours.
+       The samplers are about 61% of a whole-converter run (note
+       "Sign-off: time limits met under load").
    * - M2
      - The model interpolated its 8-point tuning table linearly, so its gain
        jumped at every table point. Resampling the same points through a
