@@ -206,7 +206,7 @@ The project needs these tools on the machine, as found on the chip image it is d
 
 `bash .ci/run` in a fresh clone of commit 113162a, with an empty HOME and nothing else running on the 8-core machine, exited 0 after 37 minutes (07:19:32 to 07:56:11). All four configurations ended in SIGNOFF PASS. The four sign-offs side by side took 2169 s of wall time, and the cores were busy for 16417 s during them (4.56 CPU-hours, from the kernel's counters, which `.ci/run` prints). ngspice's analysis time is wall-clock time, which also counts a simulation's wait for a core while more simulations than cores run (note "Sign-off: time limits met under load"), so the 278 simulations summed 19520 s of it: the 15 DC levels and their model extractions 8570 s, the 4 ramp segments 2400 s, model_sndr 3829 s, bias_startup 1368 s in the converter's configuration and 1475 s in the bias reference's, model_kvco 757 s in the converter's configuration and 652 s in the VCO pair's, the planted faults 178 s and the rest under 200 s. The longest simulation took 784 s (a ramp segment). The longest wall times of a bench at one corner were 1762 s (model_kvco of the VCO pair, mostly waiting for slots, limit 60 minutes), 1661 s (top_ramp), 1592 s (top_dc), 1350 s (model_kvco), 1177 s (model_sndr) and 564 s (bias_startup of the bias reference), each at most half its limit. The processor time is below the 6 CPU-hours of the reviewed plan but above its aim of 4, and the CI above the 30 minutes that the specification aims at, so both stay in `signoff/pending` (ci-time). Every row figure of the converter equals the one of the CI run of 135b7fb, whose sums of analysis time were 15331 s for 251 simulations; the figures in the tables above come from these runs.
 
-`bash .ci/run` in a fresh clone of commit 50e16a4, which adds a substrate tie column to the bias reference's layout and changes nothing else, under the same conditions, exited 0 after 41 minutes (06:23 to 07:04). All four configurations ended in SIGNOFF PASS, and the datasheet it built differs from the one of the run of 113162a only in the drawn bias reference's startup ( 1.614, 1.387 and 1.195 us against 1.618, 1.385 and 1.195 us). The sign-off took 2451 s of wall time, the cores were busy for 18609 s during it (5.17 CPU-hours), and its 278 simulations summed 22253 s of analysis time, the longest 925 s (a ramp segment). The datasheet in `doc/datasheet` was built by this run.
+`bash .ci/run` in a fresh clone of commit 50e16a4, which adds a substrate tie column to the bias reference's layout and changes nothing else, under the same conditions, exited 0 after 41 minutes (06:23 to 07:04). All four configurations ended in SIGNOFF PASS, and the datasheet it built differs from the one of the run of 113162a only in the drawn bias reference's startup (1.614, 1.387 and 1.195 us against 1.618, 1.385 and 1.195 us). The sign-off took 2451 s of wall time, the cores were busy for 18609 s during it (5.17 CPU-hours), and its 278 simulations summed 22253 s of analysis time, the longest 925 s (a ramp segment). The datasheet in `doc/datasheet` was built by this run.
 
 ## Getting started
 
